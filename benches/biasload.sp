@@ -1,0 +1,50 @@
+* mendac bias line load
+
+.include include/frame.inc
+.include include/load.inc
+.include include/static.inc
+
+vcode code 0 255
+vpd ctl_pd 0 0
+vkick ctl_kick 0 0
+
+* probe each line with a small-signal current
+* At 10 MHz the lines look capacitive, because their conductance is under 0.2 mS.
+iprobep 0 xdut.vbp dc 0 ac 1
+iprobec 0 xdut.vbc dc 0 ac 0
+
+.control
+let twopif = 2*pi*10e6
+ac lin 1 10meg 10meg
+let cvbp_off_pf = imag(1/v(xdut.vbp))/twopif*1e12
+alter iprobep ac = 0
+alter iprobec ac = 1
+ac lin 1 10meg 10meg
+let cvbc_off_pf = imag(1/v(xdut.vbc))/twopif*1e12
+
+op
+let kick_high = v(vddd)
+alter vkick dc = kick_high
+alter iprobep ac = 1
+alter iprobec ac = 0
+ac lin 1 10meg 10meg
+let cvbp_on_pf = imag(1/v(xdut.vbp))/twopif*1e12
+alter iprobep ac = 0
+alter iprobec ac = 1
+ac lin 1 10meg 10meg
+let cvbc_on_pf = imag(1/v(xdut.vbc))/twopif*1e12
+
+* gather the four plots' figures
+let cvbp_off_pf = ac1.cvbp_off_pf
+let cvbc_off_pf = ac2.cvbc_off_pf
+let cvbp_on_pf = ac3.cvbp_on_pf
+let cvbc_on_pf = ac4.cvbc_on_pf
+let every = vector(4)
+let every[0] = cvbp_off_pf
+let every[1] = cvbc_off_pf
+let every[2] = cvbp_on_pf
+let every[3] = cvbc_on_pf
+let cmax_pf = vecmax(every)
+print cvbp_off_pf cvbc_off_pf cvbp_on_pf cvbc_on_pf cmax_pf
+.endc
+.end

@@ -1,0 +1,17 @@
+* mendac full-scale current
+
+.include include/frame.inc
+.include include/load.inc
+.include include/static.inc
+
+vcode code 0 255
+vpd ctl_pd 0 0
+vkick ctl_kick 0 0
+
+.op
+.control
+run
+let ifs_ua = i(vsense)*1e6
+print ifs_ua
+.endc
+.end

@@ -1,0 +1,25 @@
+* mendac output resistance at code 255
+
+.include include/frame.inc
+.include include/static.inc
+
+vcode code 0 255
+vpd ctl_pd 0 0
+vkick ctl_kick 0 0
+
+* force out through the sense source
+vsense out force 0
+vforce force 0 0.6
+
+.control
+dc vforce 0.2 1.0 0.8
+let iout = i(vsense)
+let ilow = iout[0]
+let ihigh = iout[1]
+let lsb = (ilow + ihigh)/2/255
+let delta_lsb = (ilow - ihigh)/lsb
+let rout_mohm = 0.8/(ilow - ihigh)/1e6
+let ilow_ua = ilow*1e6
+print ilow_ua delta_lsb rout_mohm
+.endc
+.end
