@@ -14,24 +14,26 @@ xmnr iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32
 * x8 leg into the vbp stack, opened at its drain in power-down
 xmn8 n8 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=8 mult=8
 xsw8 vbp pdb n8 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the drain of xmn8 jumps from ground to vbp at wake; pd_a falls at the same moment, so this gate-overlap dummy
-* cancels most of the charge that the jump puts on nref
-xdm8 pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* charge-cancelling dummy of the switched legs
+* At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while this
+* channel forms as pd_a falls. Its area is 0.31 of the legs' area, set in the wake bench.
+xdmx pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
+xdmy pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=13.3 l=16 ad=3.86 as=3.86 pd=27.2 ps=27.2
 
 * vbp stack, 40 units and their cascodes
 xmpa na vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 xmpb vbp vbc na vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 
-* vbc leg, 2 uA
-xmnc nc iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
+* vbc leg, 4 uA, short so that it adds little charge to the 1 uA node
+xmnc nc iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xswc vbc pdb nc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long diode in strong inversion, so vdda - vbc covers the cascode's VSG plus about 0.35 V for the unit
-xmpc vbc vbc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpc vbc vbc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick reference, 1 uA, kept off the 1 uA node
 xmnk nk1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xswk nkp pdb nk1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdmk pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xmpkr nkp nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpkm nks nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnkd nks nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,7 +41,7 @@ xclkp nkp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xclks nks pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbp kick: 5 x 40 units at the unit's W/L, switched in at gate and drain
-xmpka kd kd vdda vdda sky130_fd_pr__pfet_01v8 w=0.89 l=8 ad=0.26 as=0.26 pd=2.36 ps=2.36 m=200 mult=200
+xmpka kd kd vdda vdda sky130_fd_pr__pfet_01v8 w=0.89 l=8 ad=0.26 as=0.26 pd=2.36 ps=2.36 m=220 mult=220
 xtkpn kd kick vbp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtkpp kd kickb vbp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak clamp, so it never fights the gate before kd is cut from vbp
@@ -48,11 +50,11 @@ xmnks nkv nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xswkv vbp kick nkv vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbc kick: 5 x the vbc diode
-xmpkc kc kc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
+xmpkc kc kc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
 xtkcn kc kick vbc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtkcp kc kickb vbc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclkc kc kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnkc nkc nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xmnkc nkc nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
 xswkc vbc kick nkc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
