@@ -1,20 +1,27 @@
-# mendac top-level Makefile
+# mendac build, simulation and checks
 
 KICK_CYCLES   ?= 10
 SETTLE_CYCLES ?= 20
 
 NGSPICE   ?= ngspice
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
 BUILD     := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/mendac_ctrl_cosim.so
+GMID_DIR  := $(BUILD)/gmid
 
 LOGIC_SOURCES := logic/mendac_ctrl.sv logic/mendac_ctrl_cosim.sv
 COSIM_FLAGS   := --top-module mendac_ctrl_cosim \
                  -GKICK_CYCLES=$(KICK_CYCLES) -GSETTLE_CYCLES=$(SETTLE_CYCLES)
 
-.PHONY: all cosim clean FORCE
+BENCHES   := function linearity fullscale rout wake powerdown supply settle biasload
+CONFIGS   := $(wildcard signoff/*.toml)
+RUNS      := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: cosim
+.PHONY: all cosim tables generated sim test check clean FORCE
+
+all: cosim tables
 
 cosim: $(COSIM_LIB)
 
@@ -32,6 +39,40 @@ $(COSIM_LIB): $(LOGIC_SOURCES) $(COSIM_DIR)/parameters
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- $(COSIM_FLAGS) \
 		$(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) < /dev/null
 	mv $(COSIM_DIR)/.so $@
+
+# Build the gm/ID tables at the three process corners
+tables: $(GMID_DIR)/tt.done $(GMID_DIR)/ss.done $(GMID_DIR)/ff.done
+
+$(GMID_DIR)/tt.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py build --corner tt --temp 27 && mkdir -p $(@D) && touch $@
+
+$(GMID_DIR)/ss.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py build --corner ss --temp 0 && mkdir -p $(@D) && touch $@
+
+$(GMID_DIR)/ff.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py build --corner ff --temp 70 && mkdir -p $(@D) && touch $@
+
+# Regenerate the committed netlist and deck that scripts write
+generated:
+	$(PYTHON) tools/make_array.py
+	$(PYTHON) tools/function_bench.py
+
+# Run every bench once at typical and print its figures
+sim: cosim
+	@for bench in $(BENCHES); do \
+		echo "== $$bench"; \
+		$(SIGNOFF) sim signoff/mendac.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Run the tests, then the whole sign-off of every configuration
+check: all test
+	@status=0; for config in $(RUNS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

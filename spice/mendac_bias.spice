@@ -2,10 +2,11 @@
 .subckt mendac_bias vdda vssa iref pd_a kick vbp vbc
 
 * control inverters
+* 0.35 um PMOS, to keep their leakage at ff_hot under 1 nA
 xipd_n pdb pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xipd_p pdb pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xipd_p pdb pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xikk_n kickb kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xikk_p kickb kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xikk_p kickb kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * reference diode, the 1 uA node
 * W/L 1 puts VGS near 0.62 V at 1 uA, so iref stays within 0.5% of 1.00 uA; 256 um2 for a 0.36% ratio sigma
