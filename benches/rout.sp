@@ -1,15 +1,15 @@
 * mendac output resistance at code 255
 
 .include include/frame.inc
+.include include/load.inc
 .include include/static.inc
 
 vcode code 0 255
 vpd ctl_pd 0 0
 vkick ctl_kick 0 0
 
-* force out through the sense source
-vsense out force 0
-vforce force 0 0.6
+* force the LED load's node, so that vsense still reads the DAC current alone
+vforce load 0 0.6
 
 .control
 dc vforce 0.2 1.0 0.8
