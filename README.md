@@ -60,9 +60,9 @@ next clock edge in every state, so a code written in power-down is the one that 
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, and the
-logic in d_cosim). None comes from the model or an extracted layout yet. The figures at tt are from
-`signoff run signoff/mendac.toml` of 2026-12-19 (verdict OPEN, 893 s for its spec check on 8 cores); the worst corner is the worst over tt, ss_cold, ss_hot and
-ff_hot in the same run.
+logic in d_cosim). None comes from the model or an extracted layout yet. The figures come from
+`signoff run signoff/mendac.toml` in the CI run (`.ci/run` on a clean clone) of 2026-12-19, whose verdict was
+OPEN. The worst corner is the worst over tt, ss_cold, ss_hot and ff_hot in that run.
 
 | Row | Limit | At tt | Worst over corners | Bench |
 |---|---|---|---|---|
@@ -131,7 +131,9 @@ While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one b
 | settle | 0 to 255 step through the register, settling to 0.5 LSB | 96 s |
 | biasload | small-signal capacitance of vbp and vbc, kick on and off | 15 s |
 
-The run times were taken one bench at a time with `signoff sim ... --corner tt --samples 0` on an idle 8-core machine. CI_LINE
+The run times were taken one bench at a time with `signoff sim ... --corner tt --samples 0` on an idle 8-core
+machine. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 14 min 21 s on 8 cores, 86
+CPU-minutes in all, of which the sign-off's spec check took 777 s.
 
 ## Design notes
 
