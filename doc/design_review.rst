@@ -63,7 +63,7 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - Headroom and rout at ss_hot, out = 1.0 V, where the source's vdsat rises and the cascode's gm/ID
        falls, while the locked rout rows bind ss_cold only.
      - medium
-     - The unit source runs near gm/ID 8 with about 0.33 V across it. The rout bench runs at every corner,
+     - The unit source runs near gm/ID 8 with 0.30 to 0.35 V across it. The rout bench runs at every corner,
        and the project keeps its own row rout_ss_hot.
      - rout bench at every corner (rows rout, rout_step and rout_ss_hot).
    * - R7

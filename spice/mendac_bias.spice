@@ -18,7 +18,7 @@ xsw8 vbp pdb n8 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * charge-cancelling dummy of the switched legs
 * At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while this
-* channel forms as pd_a falls. Its area is 0.31 of the legs' area, set in the wake bench.
+* channel forms as pd_a falls. Its area, 0.31 of the legs' area, was set in a transient of this block alone.
 xdmx pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
 xdmy pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=13.3 l=16 ad=3.86 as=3.86 pd=27.2 ps=27.2
 
@@ -41,7 +41,8 @@ xmnkd nks nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xclkp nkp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclks nks pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* vbp kick: 5 x 40 units at the unit's W/L, switched in at gate and drain
+* vbp kick: 5.5 x 40 units at the unit's W/L, switched in at gate and drain
+* The half unit makes up for the simple diode, which runs at a lower density than the cascoded stack.
 xmpka kd kd vdda vdda sky130_fd_pr__pfet_01v8 w=0.89 l=8 ad=0.26 as=0.26 pd=2.36 ps=2.36 m=220 mult=220
 xtkpn kd kick vbp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtkpp kd kickb vbp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,7 +17,7 @@ xgd_n gdump dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xgd_p gdump dn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * steering pair
-* lvt, 0.42 um of width a unit: about 5 mV of drop at one current density for every cell
+* lvt, 0.42 um of width a unit: about 10 mV of drop at one current density for every cell
 xsout out gout line vdda sky130_fd_pr__pfet_01v8_lvt w={0.42*weight} l=0.35 ad={0.12*weight} as={0.12*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
 xsdump dump gdump line vdda sky130_fd_pr__pfet_01v8_lvt w={0.42*weight} l=0.35 ad={0.12*weight} as={0.12*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
 .ends

@@ -84,7 +84,7 @@ def netlist(lines, cost):
            "",
            "* unit source and cascode",
            ".subckt mendac_unit vdda vbp vbc line",
-           "* W 1, L 9: 9 um2 of gate for a 1.55% current sigma at gm/ID 8, vdsat near 0.25 V",
+           "* W 1, L 9: 9 um2 of gate for a 1.55% current sigma at gm/ID 8, vdsat near 0.2 V",
            "xsrc mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58",
            "* weak inversion, so 0.15 V of vdsat; gm*ro near 200 puts a unit above 10 GOhm",
            "xcas line vbc mid vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",

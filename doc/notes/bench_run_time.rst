@@ -2,7 +2,8 @@ Bench run time
 ==============
 
 The first linearity sweep took 128 s for one sample at tt, and 6 min for the ten samples of a corner, while a
-wake transient of 15 us took 8 min. Both would have put CI far over its 30 minutes.
+wake transient of 15 us took 8 min (`signoff sim` at tt, schematic). The figures below come from the same decks
+run by hand with ngspice's `rusage`. Both would have put CI far over its 30 minutes.
 
 - The DC sweep spent most of its time reordering the sparse matrix at every point. KLU
   (``.options klu``) halves the sweep to about 50 s. Tighter tolerances do not change the point count, and a
