@@ -41,16 +41,14 @@ $(COSIM_LIB): $(LOGIC_SOURCES) $(COSIM_DIR)/parameters
 	mv $(COSIM_DIR)/.so $@
 
 # Build the gm/ID tables at the three process corners
+TEMP_tt := 27
+TEMP_ss := 0
+TEMP_ff := 70
+
 tables: $(GMID_DIR)/tt.done $(GMID_DIR)/ss.done $(GMID_DIR)/ff.done
 
-$(GMID_DIR)/tt.done: tools/gmid.py
-	$(PYTHON) tools/gmid.py build --corner tt --temp 27 && mkdir -p $(@D) && touch $@
-
-$(GMID_DIR)/ss.done: tools/gmid.py
-	$(PYTHON) tools/gmid.py build --corner ss --temp 0 && mkdir -p $(@D) && touch $@
-
-$(GMID_DIR)/ff.done: tools/gmid.py
-	$(PYTHON) tools/gmid.py build --corner ff --temp 70 && mkdir -p $(@D) && touch $@
+$(GMID_DIR)/%.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py build --corner $* --temp $(TEMP_$*) && mkdir -p $(@D) && touch $@
 
 # Regenerate the committed netlist and deck that scripts write
 generated:

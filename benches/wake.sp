@@ -4,21 +4,12 @@
 .include include/load.inc
 .include include/cosim.inc
 
+* reset, then code 255 loaded in power-down
+.include include/code255.inc
+
 * 10 MHz sine clock, as from a crystal oscillator
 * A sine sets no breakpoints, which keeps the run three times shorter than with a pulse source.
 vclk clks 0 SIN({vddd/2} {vddd/2} 10meg)
-
-* reset, then code 255 loaded in power-down
-vrst rsts 0 PWL(0 0 300n 0 301n {vddd})
-vcode7 codes7 0 {vddd}
-vcode6 codes6 0 {vddd}
-vcode5 codes5 0 {vddd}
-vcode4 codes4 0 {vddd}
-vcode3 codes3 0 {vddd}
-vcode2 codes2 0 {vddd}
-vcode1 codes1 0 {vddd}
-vcode0 codes0 0 {vddd}
-vload loads 0 PWL(0 0 400n 0 401n {vddd} 500n {vddd} 501n 0)
 
 * release power-down at 2 us
 vpd pds 0 PWL(0 {vddd} 2u {vddd} 2.001u 0)

@@ -32,7 +32,7 @@ xswc vbc pdb nc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * long diode in strong inversion, so vdda - vbc covers the cascode's VSG plus about 0.35 V for the unit
 xmpc vbc vbc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* kick reference, 1 uA, kept off the 1 uA node
+* kick reference, 1 uA, so that the kick sinks hang from a node of their own
 xmnk nk1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xswk nkp pdb nk1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpkr nkp nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
