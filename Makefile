@@ -19,9 +19,9 @@ BENCHES   := function linearity fullscale rout wake powerdown supply settle bias
 CONFIGS   := $(wildcard signoff/*.toml)
 RUNS      := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim tables generated sim test check clean FORCE
+.PHONY: all cosim tables generated layout sim crossed test check clean FORCE
 
-all: cosim tables
+all: cosim tables layout
 
 cosim: $(COSIM_LIB)
 
@@ -50,6 +50,15 @@ tables: $(GMID_DIR)/tt.done $(GMID_DIR)/ss.done $(GMID_DIR)/ff.done
 $(GMID_DIR)/%.done: tools/gmid.py
 	$(PYTHON) tools/gmid.py build --corner $* --temp $(TEMP_$*) && mkdir -p $(@D) && touch $@
 
+# Draw the unit-source array from its placement table, then check the drawn placement
+ARRAY_GDS := $(BUILD)/gds/mendac_array.gds
+
+layout: $(ARRAY_GDS)
+	$(PYTHON) tools/check_placement.py $(ARRAY_GDS)
+
+$(ARRAY_GDS): tools/draw_array.py tools/make_array.py layout/mendac_array.placement
+	$(PYTHON) tools/draw_array.py --out $@
+
 # Regenerate the committed netlist and deck that scripts write
 generated:
 	$(PYTHON) tools/make_array.py
@@ -61,6 +70,10 @@ sim: cosim
 		echo "== $$bench"; \
 		$(SIGNOFF) sim signoff/mendac.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
 	done
+
+# Run every bench once at the crossed corners, outside CI (doc/crossed_corners.rst)
+crossed: all
+	$(PYTHON) tools/crossed.py --jobs 4
 
 test:
 	$(PYTHON) -m pytest -q tests

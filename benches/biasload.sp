@@ -9,30 +9,30 @@ vpd ctl_pd 0 0
 vkick ctl_kick 0 0
 
 * probe each line with a small-signal current
-* At 10 MHz the lines look capacitive, because their conductance is under 0.2 mS.
+* The load seen through the unit cascodes grows toward low frequency, so each line is swept from 1 kHz to
+* 10 MHz and the largest imag(Y)/omega is taken.
 iprobep 0 xdut.vbp dc 0 ac 1
 iprobec 0 xdut.vbc dc 0 ac 0
 
 .control
-let twopif = 2*pi*10e6
-ac lin 1 10meg 10meg
-let cvbp_off_pf = imag(1/v(xdut.vbp))/twopif*1e12
+ac dec 10 1k 10meg
+let cvbp_off_pf = vecmax(imag(1/v(xdut.vbp))/(2*pi*real(frequency)))*1e12
 alter iprobep ac = 0
 alter iprobec ac = 1
-ac lin 1 10meg 10meg
-let cvbc_off_pf = imag(1/v(xdut.vbc))/twopif*1e12
+ac dec 10 1k 10meg
+let cvbc_off_pf = vecmax(imag(1/v(xdut.vbc))/(2*pi*real(frequency)))*1e12
 
 op
 let kick_high = v(vddd)
 alter vkick dc = kick_high
 alter iprobep ac = 1
 alter iprobec ac = 0
-ac lin 1 10meg 10meg
-let cvbp_on_pf = imag(1/v(xdut.vbp))/twopif*1e12
+ac dec 10 1k 10meg
+let cvbp_on_pf = vecmax(imag(1/v(xdut.vbp))/(2*pi*real(frequency)))*1e12
 alter iprobep ac = 0
 alter iprobec ac = 1
-ac lin 1 10meg 10meg
-let cvbc_on_pf = imag(1/v(xdut.vbc))/twopif*1e12
+ac dec 10 1k 10meg
+let cvbc_on_pf = vecmax(imag(1/v(xdut.vbc))/(2*pi*real(frequency)))*1e12
 
 * gather the four plots' figures
 let cvbp_off_pf = ac1.cvbp_off_pf

@@ -9,7 +9,7 @@ vpd ctl_pd 0 0
 vkick ctl_kick 0 0
 
 * force the LED load's node, so that vsense still reads the DAC current alone
-vforce load 0 0.6
+vforce led 0 0.6
 
 .control
 dc vforce 0.2 1.0 0.8

@@ -32,6 +32,10 @@ let error_lsb = (i(vsense) - ifinal)/lsb
 let outside = (abs(error_lsb) gt 0.5)*(time gt t_edge)
 let t_settle_ns = (vecmax(outside*time) - t_edge)*1e9
 let ifinal_ua = ifinal*1e6
-print t_settle_ns ifinal_ua
+
+* excursion of vbp after the step, which sets the tail
+meas tran vbp_final avg v(xdut.vbp) from=6.2u to=6.5u
+let vbp_step_mv = vecmax(abs(v(xdut.vbp) - vbp_final)*(time gt t_edge))*1e3
+print t_settle_ns ifinal_ua vbp_step_mv
 .endc
 .end

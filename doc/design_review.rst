@@ -78,5 +78,107 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
        so DNL and INL would be judged on a wrong extraction.
      - medium
      - The drawn array gets its own configuration of kind analog, ``signoff/array.toml``.
-     - Not built yet: the array layout, its configuration and its planted fault stand in
-       ``signoff/pending``.
+     - ``signoff run signoff/array.toml``: Magic and KLayout DRC, netgen LVS, extraction and the full-scale
+       row on the extracted array, with a planted fault that shorts cell lines and is caught by LVS. The
+       macro's benches do not simulate the extracted array yet (``signoff/pending``).
+
+The landed first cut was then read as at a design review and simulated at the locked corners and at seven
+crossed ones. Every binding row held on the schematic, and the review found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - pd rising at code 255. vbc clamps long before vbp, so the cascodes cut while the sources conduct, the
+       unit mid nodes are pumped above vdda and about 1.5 pC reaches out over 4 us, while the LED driver may
+       still be on.
+     - medium
+     - Every mendac_switch steers to dump while pd_a is high, through a NAND at its input, and the register
+       keeps its code. vbc's clamp and leg follow pd_a late (see R14).
+     - Own rows pd_out_tail (out under 0.1 LSB within 1 us) and pd_mid_peak at every corner, from the
+       powerdown bench, which also prints the charge into out. With the first-cut netlists the bench gives
+       5.7 us, 2.1 pC and 566 mV at tt (``doc/notes/power_down_entry.rst``).
+   * - R10
+     - full_scale at ss_cold with mismatch: nominal 50.36 uA, sigma 0.29 uA, so three sigma leaves 0.03 uA to
+       the limit. The x8 leg's drain follows vbp, 0.17 V below the diode at ss_cold.
+     - medium
+     - lvt cascodes that share the gate hold the drains of the reference diode, the x8 leg and the kick
+       reference at dref, and the kick has 37 sinks.
+     - Own row full_scale_mismatch: linearity.ifs_ua of every sample, every corner. The fullscale bench at
+       ss_cold goes from 50.36 to 50.78 uA, and the sample sigma from 0.29 to 0.16 uA
+       (``doc/notes/full_scale_drain.rst``).
+   * - R11
+     - biasload at 10 MHz reads vbp at 21.4 pF against 24.3 pF at 10 kHz.
+     - low
+     - The bench sweeps 1 kHz to 10 MHz and takes the largest imag(Y)/omega.
+     - biasload bench (row bias_load); ``doc/notes/biasload_frequency.rst``.
+   * - R12
+     - The powerdown bench's window, 5 to 7 us after pd, measured mostly the R9 tail leaving through out.
+     - low
+     - The window starts 20 us after pd, and the bench prints the current of out beside vdda's.
+     - powerdown bench (row pd_current).
+   * - R13
+     - settle_stretch at ss_hot: 189 ns against 200 ns, with vbp's recovery as the tail, before the drawn
+       array adds its load.
+     - low (stretch)
+     - None beyond R17. The settle bench prints vbp's excursion (vbp_step_mv) beside its figure.
+     - settle bench on the extracted array (row settle_stretch, which gates nothing).
+
+A later review of the amended plan, by one reviewer who had no part in it, covered power-down entry and the drawn
+array. Its rows are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - pd rising at code 255, ss_hot. Equal clamps on one gate node already clamp vbp no later than vbc, yet
+       vbc rises five times faster, the cascodes cut within 20 to 150 ns and the mid nodes reach vdda + 0.57 V.
+     - medium
+     - vbc's clamp and leg follow pd_a through a delay of 1.3 to 1.8 us (a mirror of the reference discharging
+       a MIM), while vbp is within 0.5 V of vdda 60 to 115 ns after pd. A wake resets the delay and releases
+       both lines at once.
+     - Own row pd_mid_peak (at most vdda + 0.1 V) at every corner; the planted fault
+       ``tests/faults/vbc_clamp_on_pdb.patch`` drives vbc's clamp from pdb again and must fail that row.
+   * - R15
+     - Magic DRC of an array with n-taps only in a ring at its edge. LU.3 wants every p-diffusion within
+       15 um of an n-tap, so most of the 256 units fail.
+     - high
+     - Every unit, dummies included, carries its own n-tap above its source contact, and the source keeps a
+       contact of its own.
+     - ``signoff run signoff/array.toml`` (drc, Magic's full rules and KLayout).
+   * - R16
+     - LVS of the dummy ring. A dummy drawn as the unit keeps its floating mid node, while a schematic dummy
+       with every terminal on vdda is dropped, so 136 devices are unmatched.
+     - medium
+     - The schematic's dummy is the unit with every port on vdda (``tools/make_array.py``), drawn as the
+       unit with its gates and drain tied to the vdda plate.
+     - ``signoff run signoff/array.toml`` (lvs); ``tools/check_placement.py`` checks that every dummy's
+       drain is on vdda.
+   * - R17
+     - Settling on the extracted array. About 3 fF from the cell lines to vbp uses up the margin of the
+       200 ns stretch row.
+     - low
+     - The tracks run in met2 over a met1 plate on vdda, vbp and vbc run in li1 under it, and li1 on vdda
+       covers both gates. Magic extracts 1.52 fF from the 20 lines to vbp.
+     - ``signoff run signoff/array.toml`` (pex); the settle bench once the macro's benches take the
+       extracted array (``signoff/pending``).
+   * - R18
+     - Two units of different cells swapped in the drawing. LVS sees identical units and the benches the
+       same currents, so nothing fails.
+     - low
+     - ``tools/check_placement.py`` traces every drain of the GDS to its port and checks one unit of each
+       cell in every row and column, the unit counts and the mirrored binary pairs.
+     - ``tests/test_placement.py``; ``make layout``; the planted fault ``array_serpentine_rows`` in
+       ``signoff/array.toml``.

@@ -9,16 +9,21 @@ xikk_n kickb kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xikk_p kickb kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * reference diode, the 1 uA node
-* W/L 1 puts VGS near 0.62 V at 1 uA, so iref stays within 0.5% of 1.00 uA; 256 um2 for a 0.36% ratio sigma
-xmnr iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* W/L 1 puts VGS near 0.62 V at 1 uA, so iref stays within 0.5% of 1.00 uA; 256 um2 for a 0.37% ratio sigma
+* The lvt device on top shares the gate and holds the diode's drain at dref, 0.15 to 0.18 V. The x8 leg carries
+* the same pair, so its drain sits at dref whatever vbp does (0.47 V at ss_cold, 0.77 V at ff_hot).
+xmcr iref iref dref vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xmnr dref iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * x8 leg into the vbp stack, opened at its drain in power-down
 xmn8 n8 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=8 mult=8
-xsw8 vbp pdb n8 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc8 n8c iref n8 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=8 mult=8
+xsw8 vbp pdb n8c vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * charge-cancelling dummy of the switched legs
 * At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while this
-* channel forms as pd_a falls. Its area, 0.31 of the legs' area, was set in a transient of this block alone.
+* channel forms as pd_a falls. Its area, 0.31 of the legs' area, was set in a transient of this block alone, and
+* the wake bench at four corners showed no gain from a further dummy for the lvt cascodes.
 xdmx pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
 xdmy pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=13.3 l=16 ad=3.86 as=3.86 pd=27.2 ps=27.2
 
@@ -28,12 +33,13 @@ xmpb vbp vbc na vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * vbc leg, 4 uA, short so that it adds little charge to the 1 uA node
 xmnc nc iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xswc vbc pdb nc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswc vbc vbcg nc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long diode in strong inversion, so vdda - vbc covers the cascode's VSG plus about 0.35 V for the unit
 xmpc vbc vbc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick reference, 1 uA, so that the kick sinks hang from a node of their own
-xmnk nk1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xmnk nk0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xmck nk1 iref nk0 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xswk nkp pdb nk1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpkr nkp nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpkm nks nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,7 +54,8 @@ xtkpn kd kick vbp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xtkpp kd kickb vbp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak clamp, so it never fights the gate before kd is cut from vbp
 xclkd kd kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnks nkv nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+* 37 sinks, set in the wake bench at the four corners, leave -6 LSB (ss_cold) to +19 LSB (ss_hot) at the kick end
+xmnks nkv nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37 mult=37
 xswkv vbp kick nkv vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbc kick: 5 x the vbc diode
@@ -60,8 +67,24 @@ xmnkc nkc nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xswkc vbc kick nkc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
+* vbc's clamp waits for the delay below, while a wake releases both lines at once
 xclbp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclbc vbc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclbc vbc vbcg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbc release delay for the power-down entry
+* vbc, with a fifth of vbp's load, would reach vdda first and cut the cascodes while the sources still conduct,
+* which pumps the unit mid nodes above vdda. A mirror of the reference discharges about 100 fF from vdda, so
+* vbc's clamp and leg follow pd_a 1 to 3 us late, long after vbp is clamped. A wake resets the node at once.
+xdlp ndl pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdls ndl pd_a ndm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdln ndm iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdl ndl vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* vbcg, low to clamp vbc and open its leg, two inverters after the delay node
+xdan ndlb ndl vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdap ndlb ndl vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdbn vbcg ndlb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdbp vbcg ndlb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * line decoupling
 xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40

@@ -1,0 +1,23 @@
+* mendac array full scale
+
+* blocks that signoff/array.toml does not supply
+.include ../spice/mendac_bias.spice
+.include ../spice/mendac_switch.spice
+.include ../spice/mendac_dump.spice
+
+.include include/frame.inc
+.include include/load.inc
+.include include/static.inc
+
+* code 255, awake
+vcode code 0 255
+vpd ctl_pd 0 0
+vkick ctl_kick 0 0
+
+.op
+.control
+run
+let ifs_ua = i(vsense)*1e6
+print ifs_ua
+.endc
+.end

@@ -32,11 +32,11 @@ at the same current density as the bias diode to the two bias lines for a set nu
 
 | Block | File | Contents |
 |---|---|---|
-| mendac_bias | spice/mendac_bias.spice | NMOS diode on iref, x8 leg into the 40-unit cascode diode (vbp), vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps, charge-cancelling dummy, MIM on vbp and vbc |
-| mendac_array | spice/mendac_array.spice | 255 units and the spare, each a pfet_01v8 source (W 1 um, L 9 um) and cascode of its own, and the dummy ring. Written by tools/make_array.py |
-| mendac_switch | spice/mendac_switch.spice | lvt steering pair with low-crossing drivers; width scales with the cell's weight |
+| mendac_bias | spice/mendac_bias.spice | NMOS diode on iref and x8 leg into the 40-unit cascode diode (vbp), both with lvt cascodes that hold their drains at one voltage, vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps with a delay that releases vbc after vbp, charge-cancelling dummies, MIM on vbp and vbc |
+| mendac_array | spice/mendac_array.spice | 255 units and the spare, each a pfet_01v8 source (W 1 um, L 9 um) and cascode of its own, the dummy ring and a substrate ring on vssa. Written by tools/make_array.py and drawn by tools/draw_array.py |
+| mendac_switch | spice/mendac_switch.spice | lvt steering pair with low-crossing drivers, and a NAND at the input that steers to dump while pd_a is high; width scales with the cell's weight |
 | mendac_dump | spice/mendac_dump.spice | NMOS diode clamp on the dump node, sized like the LED load |
-| mendac_core | spice/mendac_core.spice | analog top, with the estimated wire loads in one marked group |
+| mendac_core | spice/mendac_core.spice | analog top, with the estimated loads of the wires outside the array in one marked group |
 | mendac_ctrl | logic/mendac_ctrl.sv | code register, binary-to-thermometer decode, wake sequencer |
 
 ## Ports
@@ -57,51 +57,101 @@ The sequencer holds OFF (pd_a high) until pd has been low for two clock edges, t
 KICK_CYCLES (10) cycles, waits SETTLE_CYCLES (20) cycles and raises ready. A load updates the 19 lines at the
 next clock edge in every state, so a code written in power-down is the one that wakes.
 
+When pd rises, pd_a steers every cell to dump at once, so the output stops within a few hundred nanoseconds
+while the register keeps its code. vbp is clamped to vdda at once, and vbc follows through a delay of 1.3 to
+1.8 us, so the cascodes stay on until the unit sources are off and no unit's inner node is pumped above vdda. A
+wake releases both lines together.
+
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, and the
-logic in d_cosim). None comes from the model or an extracted layout yet. The figures come from
-`signoff run signoff/mendac.toml` in the CI run (`.ci/run` on a clean clone) of 2026-12-19, whose verdict was
-OPEN. The worst corner is the worst over tt, ss_cold, ss_hot and ff_hot in that run.
+The figures below come from `signoff run signoff/mendac.toml` of 2026-12-20 on this revision, whose verdict was
+OPEN because of the unbuilt parts in `signoff/pending`. In that run the array is the extracted layout (Magic,
+capacitance only) and the bias, switches, dump clamp and LED load are schematic, with junction areas and the
+estimated loads of the wires outside the array, and the logic runs in d_cosim. No figure comes from the model.
+The worst corner is the worst over tt, ss_cold, ss_hot and ff_hot, and a row that binds one corner shows only
+that corner.
 
 | Row | Limit | At tt | Worst over corners | Bench |
 |---|---|---|---|---|
 | function_tt | 0 checks missed | 0 | (tt only) | function |
 | function | 0 checks missed | 0 | 0 at every corner | function |
-| dnl | ±0.5 LSB | 0.237 LSB (10 samples from 0.107) | 0.246 LSB, ss_cold sample 5 | linearity |
-| inl | ±1.0 LSB | 0.317 LSB (10 samples from 0.171) | 0.330 LSB, ss_cold sample 6 | linearity |
-| dnl_stretch (stretch) | ±0.25 LSB | 0.237 LSB | 0.246 LSB, ss_cold sample 5 | linearity |
-| full_scale | 49.47 to 52.53 uA | 50.98 uA | 50.35 uA (ss_cold) to 51.53 uA (ff_hot) | fullscale |
-| rout_step | 0.25 LSB at ss_cold | 0.015 LSB (1) | 0.016 LSB at ss_cold | rout |
-| rout | 18 MOhm at ss_cold | 266 MOhm (1) | 261 MOhm at ss_cold | rout |
-| rout_ss_hot (own row) | 18 MOhm at ss_hot | | 225 MOhm at ss_hot | rout |
-| wake | 5 us | 1.63 us | 2.43 us (ss_cold) | wake |
-| pd_current | 200 nA at ff_hot | 14 nA (1) | 14 nA at ff_hot | powerdown |
-| supply | 130 uA at tt | 64.3 uA | (tt only) | supply |
-| settle_stretch (stretch) | 200 ns | 120 ns | 189 ns (ss_hot) | settle |
-| bias_load (own row) | 30 pF | 20.7 pF | 21.4 pF (ss_cold) | biasload |
+| dnl | ±0.5 LSB | 0.121 to 0.182 LSB over 10 samples | 0.189 LSB, ss_cold sample 8 | linearity |
+| inl | ±1.0 LSB | 0.116 to 0.309 LSB over 10 samples | 0.320 LSB, ss_cold sample 10 | linearity |
+| dnl_stretch (stretch) | ±0.25 LSB | 0.182 LSB | 0.189 LSB, ss_cold sample 8 | linearity |
+| full_scale | 49.47 to 52.53 uA | 50.97 uA | 50.78 uA (ss_cold) to 51.11 uA (ff_hot) | fullscale |
+| full_scale_mismatch (own row) | 49.47 to 52.53 uA | 50.72 to 51.35 uA | 50.52 uA (ss_cold sample 4) to 51.46 uA (ff_hot) | linearity |
+| rout_step | 0.25 LSB at ss_cold | | 0.014 LSB | rout |
+| rout | 18 MOhm at ss_cold | | 280 MOhm | rout |
+| rout_ss_hot (own row) | 18 MOhm at ss_hot | | 243 MOhm | rout |
+| wake | 5 us | 1.46 us | 2.57 us (ff_hot) | wake |
+| pd_current | 200 nA at ff_hot | | 6.8 nA | powerdown |
+| pd_out_tail (own row) | 1 us | 0.15 us | 0.18 us (ss_hot) | powerdown |
+| pd_mid_peak (own row) | vdda + 100 mV | vdda - 298 mV | vdda - 290 mV (ss_cold) | powerdown |
+| supply | 130 uA at tt | 64.4 uA | (tt only) | supply |
+| settle_stretch (stretch) | 200 ns | 110 ns | 136 ns (ss_hot) | settle |
+| bias_load (own row) | 30 pF | 24.6 pF | 25.4 pF (ss_cold) | biasload |
 | model_agree | 0.15 LSB | not built | | model |
 | logic_bench, logic_reset | 0 | not built | | logic |
 | flow_setup, flow_hold, flow_violations | 0 ns slack, 0 violations | not built | | flow |
 
-(1) The row binds another corner. Its figure at tt comes from `signoff sim signoff/mendac.toml BENCH --corner tt`
-on the same netlist (rout 265.6 MOhm and 0.015 LSB, power-down 14.1 nA). The wake bench at tt also gives 20 LSB of
-error at the end of the kick and 0.43 LSB when ready rises.
+The linearity rows hold over ten fixed-seed mismatch samples at each corner. `signoff sim signoff/mendac.toml
+linearity --corner tt` repeats the ten samples at tt. The plot shows DNL and INL of sample 10, the one with the
+largest INL at tt (written by `tools/plot_linearity.py` from that run's sweep). The planted circuit fault
+tests/faults/vbc_clamp_on_pdb.patch was caught in the same run by pd_mid_peak, with the mid node 510 to 624 mV
+above vdda at the four corners.
 
-The linearity rows hold over ten fixed-seed mismatch samples at each corner. At tt the same run gave
-a worst DNL from 0.107 to 0.237 LSB and a worst INL from 0.171 to 0.317 LSB
-over its ten samples, with full scale from 50.72 to 51.53 uA. `signoff sim signoff/mendac.toml linearity --corner
-tt` repeats those ten samples. The plot shows DNL and INL of sample 6, the one with the largest INL at tt
-(written by `tools/plot_linearity.py`).
+![DNL and INL at tt, mismatch sample 10, extracted array](doc/linearity_tt.png)
 
-![DNL and INL at tt, mismatch sample 6, schematic](doc/linearity_tt.png)
+Every bench was also run once at eleven crossed corners of process, supply, temperature, passives and a
+logic supply apart from vdda, outside CI, and met every row there (doc/crossed_corners.rst).
+
+## Layout
+
+The unit-source array is the one block drawn, by tools/draw_array.py with gdstk. tools/make_array.py writes the
+placement table layout/mendac_array.placement and the array netlist from it, and the drawing script reads the
+same table, so the drawn slot of every unit is the one simulated. The square is an XOR square whose rows and
+columns were reordered in mirrored pairs, so every cell's slots are point-symmetric about the centre and every
+cell's xy moment is zero.
+
+Each unit is drawn once and placed 324 times in one orientation: a p+ strip holding the source gate (L 9 um),
+the mid node without a contact and the cascode gate (L 1 um), with an n-tap above the source contact. A met1
+plate on vdda covers the unit, and li1 on vdda covers both gates. vbp and vbc run in li1 along a band below each
+row of strips, under the plate. Every row carries 16 met2 tracks over the plate, one for each cell line in the
+row, and each drain reaches its track through a met1 stub in a notch of the plate. The tracks end on 20 met1
+trunks at the right edge, which carry the port labels. The dummy ring is the unit with its gates, drain and
+source on vdda. vdda is the met1 plate with a met3 strap over every column of units. A p-tap ring on vssa, 0.5 um
+outside the drawing, ties the substrate. The mid nodes of units (0, 0) and (15, 15) carry labels, so that the
+powerdown bench can probe them on the extracted array.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 226.2 x 131.2 um, 0.0297 mm2 | tools/draw_array.py |
+| Worst xy moment of a cell | 0 slot^2; within the binary group b3 7.0, b2 9.0, b1 7.5, b0 and spare 2.8 | tools/make_array.py |
+| vdda drop at 51 uA, fed at one corner | 12.8 uV | tools/draw_array.py, from the kit's sheet resistances |
+| DRC | no violation in Magic's full rules or the kit's KLayout deck | signoff run signoff/array.toml |
+| LVS | 648 devices and 24 ports match in netgen | signoff run signoff/array.toml |
+| Wiring capacitance | 9.91 pF in all; vbp 1.46 pF, vbc 0.82 pF, a unary line 0.38 to 0.46 pF | Magic extraction |
+| Coupling of the 20 cell lines | 1.52 fF to vbp, 6.3 fF to vbc | Magic extraction |
+| Full scale at code 255 | 50.97 uA (tt), 50.78 uA (ss_cold), 51.11 uA (ff_hot) | array_fullscale bench, extracted array |
+
+The full-scale row of signoff/array.toml simulates the extracted array with the schematic bias, switches and
+dump clamp into the LED load, and holds it to the 49.47 to 52.53 uA of the mendac specification. Every bench of
+signoff/mendac.toml simulates the extracted array too, with its wiring capacitance. tools/check_placement.py
+traces every drain of the drawn GDS to its port and checks one unit of each cell in every row and column, the
+unit counts and the mirrored binary pairs, because LVS and the benches can't see two units of different cells
+swapped. Two planted faults in tests/faults/ slip the drawing script, and the sign-off shows that LVS and the
+placement check catch them. The figures of this section come from `signoff run signoff/array.toml` and `make
+layout` on 2026-12-20.
+
+![Drawn array, unit strips coloured by cell line](doc/array_layout.png)
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machine. `signoff run` on each
 configuration in signoff/ is the sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off.
-The verdict is OPEN today, because the parts listed in `signoff/pending` (the drawn array, the Verilog-A model,
-the logic's own bench and flow, and the planted faults) are not built yet. CI prints that list at the end of
+The verdict of signoff/mendac.toml is OPEN today, because the parts listed in `signoff/pending` (the drawn array
+in the macro's benches, the Verilog-A model, the logic's own bench and flow, and the circuit and logic faults) are
+not built yet. signoff/array.toml, the drawn array alone, gives SIGNOFF PASS. CI prints the list at the end of
 every run.
 
 ## Running it
@@ -110,30 +160,32 @@ On a machine with ngspice, Verilator, Yosys, the sky130A PDK under PDK_ROOT and 
 commands build everything and run the macro at typical, then run the tests and the whole sign-off:
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib && make sim
+python3 -m pip install numpy scipy pytest matplotlib gdstk && make sim
 make check
 ```
 
 `make check` is the test command that CI runs (`.ci/run`). Other targets are `make cosim` (the d_cosim model
 of the logic), `make tables` (gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt in build/gmid),
-`make generated` (rewrites the array netlist and the function testbench from their scripts) and `make test`.
+`make generated` (rewrites the array's placement table and netlist and the function testbench from their
+scripts), `make layout` (draws the array into build/gds and checks its placement) and `make test`.
 While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one bench at one corner.
 
 | Bench | What it does | Run time at tt |
 |---|---|---|
-| function | reset, wake at code 255, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake; prints errors | 191 s |
-| linearity | .dc sweep of all 256 codes, DNL and INL by endpoint fit (benches/linearity_post.py) | 60 s a sample |
-| fullscale | code 255 into the load | 20 s |
-| rout | code 255, load node forced to 0.2 and 1.0 V | 9 s |
-| wake | code 255 loaded in power-down, pd released; prints t_wake_us and the error at the end of the kick | 51 s |
-| powerdown | vdda current averaged 5 to 7 us after pd rises | 58 s |
-| supply | vdda current at code 255 | 8 s |
-| settle | 0 to 255 step through the register, settling to 0.5 LSB | 96 s |
-| biasload | small-signal capacitance of vbp and vbc, kick on and off | 15 s |
+| function | reset, wake at code 255, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake; prints errors | 243 s |
+| linearity | .dc sweep of all 256 codes, DNL, INL and full scale by endpoint fit (benches/linearity_post.py) | 668 s a sample |
+| fullscale | code 255 into the load | 22 s |
+| rout | code 255, LED node forced to 0.2 and 1.0 V | 9 s (ss_cold) |
+| wake | code 255 loaded in power-down, pd released; prints t_wake_us and the error at the end of the kick | 74 s |
+| powerdown | pd raised at code 255; time until out is under 0.1 LSB, charge into out, peak of two unit mid nodes, and vdda current 20 to 25 us after pd | 101 s |
+| supply | vdda current at code 255 | 11 s |
+| settle | 0 to 255 step through the register, settling to 0.5 LSB, and vbp's excursion | 110 s |
+| biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 26 s |
+| array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 40 s |
 
-The run times were taken one bench at a time with `signoff sim ... --corner tt --samples 0` on an idle 8-core
-machine. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 14 min 21 s on 8 cores, 86
-CPU-minutes in all, of which the sign-off's spec check took 777 s.
+The run times are those of `signoff run` on both configurations on 2026-12-20, with up to eight runs side by side
+and the crossed-corner runs beside them. The linearity sweep needs gmin stepping at every code in signoff's
+HSPICE compatibility (doc/notes/extracted_sweep.rst), which makes it the longest part of CI.
 
 ## Design notes
 
