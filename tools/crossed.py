@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import csv
 import re
 import subprocess
 import sys
@@ -12,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "mendac.toml"
 LIMITS = ROOT / "signoff" / "mendac.limits.toml"
 OUT = ROOT / "build" / "crossed"
+CONFIG_PATH = OUT / "crossed.toml"
 # The linearity rows are judged over mismatch at the locked corners, so a nominal sweep is left out here
 BENCHES = ("function", "fullscale", "rout", "wake", "powerdown", "supply", "settle", "biasload")
 
@@ -69,13 +71,9 @@ def run(corner, bench):
     return corner, bench, result.returncode, rows
 
 
-CONFIG_PATH = OUT / "crossed.toml"
-
 
 def table(path):
     """An rst list-table of every row at every crossing, from a results file."""
-    import csv
-
     with open(path) as handle:
         records = list(csv.DictReader(handle))
     corners = list(dict.fromkeys(record["corner"] for record in records))

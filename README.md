@@ -149,10 +149,9 @@ layout` on 2026-12-20.
 
 The project needs the `signoff` command, which is installed on the build machine. `signoff run` on each
 configuration in signoff/ is the sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off.
-The verdict of signoff/mendac.toml is OPEN today, because the parts listed in `signoff/pending` (the drawn array
-in the macro's benches, the Verilog-A model, the logic's own bench and flow, and the circuit and logic faults) are
-not built yet. signoff/array.toml, the drawn array alone, gives SIGNOFF PASS. CI prints the list at the end of
-every run.
+The verdict of signoff/mendac.toml is OPEN today, because the parts listed in `signoff/pending` (the Verilog-A
+model, the logic's own bench and flow, and the faults that come with them) are not built yet. signoff/array.toml,
+the drawn array alone, gives SIGNOFF PASS. CI prints the list at the end of every run.
 
 ## Running it
 
@@ -185,7 +184,11 @@ While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one b
 
 The run times are those of `signoff run` on both configurations on 2026-12-20, with up to eight runs side by side
 and the crossed-corner runs beside them. The linearity sweep needs gmin stepping at every code in signoff's
-HSPICE compatibility (doc/notes/extracted_sweep.rst), which makes it the longest part of CI.
+HSPICE compatibility (doc/notes/extracted_sweep.rst), which makes it the longest part of CI: in the CI run below
+a sample took 518 s at tt and 142 to 175 s at the other corners. The whole CI run (`.ci/run` on a clean clone of
+commit c72306e with an empty HOME) took 24 min 5 s on 8 cores and 168 CPU-minutes, of which `make check` took
+1441 s. It gave the same sign-off table as the Results above, SIGNOFF PASS for signoff/array.toml and OPEN for
+signoff/mendac.toml.
 
 ## Design notes
 
