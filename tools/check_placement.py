@@ -7,13 +7,13 @@ import sys
 import gdstk
 import numpy as np
 
+from make_array import COUNTS, LINES, SIZE
+
 TOP = "mendac_array"
-SIZE = 16
 MET1, VIA1, MET2 = (68, 20), (68, 44), (69, 20)
 LABELS = {(68, 5): MET1, (68, 16): MET1, (69, 5): MET2, (69, 16): MET2}
-UNARY = [f"u{k}" for k in range(1, 16)]
-BINARY = ["b3", "b2", "b1", "b0", "spare"]
-COUNTS = {**{name: 16 for name in UNARY}, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "spare": 1}
+UNARY = [name for name in LINES if name.startswith("u")]
+BINARY = [name for name in LINES if name not in UNARY]
 
 
 class PlacementError(Exception):
