@@ -6,6 +6,7 @@ SETTLE_CYCLES ?= 20
 NGSPICE   ?= ngspice
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
+OPENVAF   ?= openvaf
 BUILD     := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/mendac_ctrl_cosim.so
@@ -19,9 +20,9 @@ BENCHES   := function linearity fullscale rout wake powerdown supply settle bias
 CONFIGS   := $(wildcard signoff/*.toml)
 RUNS      := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim tables generated layout sim crossed test check clean FORCE
+.PHONY: all cosim tables model generated layout sim crossed spread flow logic plots test check clean FORCE
 
-all: cosim tables layout
+all: cosim tables model layout
 
 cosim: $(COSIM_LIB)
 
@@ -50,6 +51,15 @@ tables: $(GMID_DIR)/tt.done $(GMID_DIR)/ss.done $(GMID_DIR)/ff.done
 $(GMID_DIR)/%.done: tools/gmid.py
 	$(PYTHON) tools/gmid.py build --corner $* --temp $(TEMP_$*) && mkdir -p $(@D) && touch $@
 
+# Compile the Verilog-A model
+MODEL_OSDI := $(BUILD)/model/mendac.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/mendac.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
 # Draw the unit-source array from its placement table, then check the drawn placement
 ARRAY_GDS := $(BUILD)/gds/mendac_array.gds
 
@@ -74,6 +84,32 @@ sim: cosim
 # Run every bench once at the crossed corners, outside CI (doc/crossed_corners.rst)
 crossed: all
 	$(PYTHON) tools/crossed.py --jobs 4
+
+# Run the logic benches in Icarus, and the OpenROAD flow on mendac_ctrl
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# Draw cell currents over many seeds from the measured unit sigma, outside CI (doc/spread.rst)
+SPREAD_SEEDS   ?= 2000
+SPREAD_SAMPLES ?= 8
+
+spread: all
+	$(PYTHON) tools/spread.py --seeds $(SPREAD_SEEDS) --samples $(SPREAD_SAMPLES) \
+		--plot doc/spread.png --record doc/spread.rst
+
+# Draw the datasheet's plots from the last sign-off run of signoff/mendac.toml
+SIGNOFF_RUN ?= $(BUILD)/signoff/mendac
+PLOT_SAMPLE ?= 10
+
+plots:
+	$(PYTHON) tools/plot_linearity.py $(SIGNOFF_RUN)/spec/linearity/tt_sample_$(PLOT_SAMPLE)/linearity.dat \
+		--out doc/linearity_tt.png --title "tt, mismatch sample $(PLOT_SAMPLE), extracted array"
+	$(PYTHON) tools/plot_wake.py $(SIGNOFF_RUN)/spec/wake/tt --spiceinit $(SIGNOFF_RUN)/spice/.spiceinit \
+		--out doc/wake_tt.png --title "Wake at code 255, tt, extracted array"
+	$(PYTHON) tools/plot_array.py $(ARRAY_GDS) --out doc/array_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

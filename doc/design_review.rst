@@ -35,7 +35,8 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - The model takes its per-cell currents and conductances from one-hot codes in the same deck, netlist
        and seed as the transistor sweep that it is compared with.
-     - Not built yet: the model and its bench stand in ``signoff/pending``.
+     - model bench (row model_agree): one transistor deck takes the cell currents and sweeps every code, at
+       tt over three samples; tests/test_model.py shows that the model gives back the cell currents.
    * - R3
      - vbp during the kick with a unit of 8 um2: array gates, the 40-unit diode, a 280-unit kick diode and a
        10 pF MIM make 37 to 42 pF, over the 30 pF that the specification allows.
@@ -72,15 +73,16 @@ part is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - pd and rst_n set OFF asynchronously in ``mendac_ctrl``; only their release passes the synchroniser.
      - function bench: pd raised with the clock stopped (vdda current under 1 uA, pd_a high without a clock
-       edge) and pd raised during the kick. The logic's own bench is not built yet (``signoff/pending``).
+       edge) and pd raised during the kick; logic bench in Icarus (row logic_bench), with pd during the
+       kick and pd with the clock stopped among its cases.
    * - R8
      - A drawn array with two cell lines shorted. A configuration of kind models has no DRC or LVS check,
        so DNL and INL would be judged on a wrong extraction.
      - medium
      - The drawn array gets its own configuration of kind analog, ``signoff/array.toml``.
      - ``signoff run signoff/array.toml``: Magic and KLayout DRC, netgen LVS, extraction and the full-scale
-       row on the extracted array, with a planted fault that shorts cell lines and is caught by LVS. The
-       macro's benches do not simulate the extracted array yet (``signoff/pending``).
+       row on the extracted array, with a planted fault that shorts cell lines and is caught by LVS. Every
+       bench of ``signoff/mendac.toml`` simulates the extracted array.
 
 The landed first cut was then read as at a design review and simulated at the locked corners and at seven
 crossed ones. Every binding row held on the schematic, and the review found the faults below.
@@ -172,8 +174,8 @@ array. Its rows are kept here.
      - low
      - The tracks run in met2 over a met1 plate on vdda, vbp and vbc run in li1 under it, and li1 on vdda
        covers both gates. Magic extracts 1.52 fF from the 20 lines to vbp.
-     - ``signoff run signoff/array.toml`` (pex); the settle bench once the macro's benches take the
-       extracted array (``signoff/pending``).
+     - ``signoff run signoff/array.toml`` (pex); the settle bench on the extracted array (row
+       settle_stretch).
    * - R18
      - Two units of different cells swapped in the drawing. LVS sees identical units and the benches the
        same currents, so nothing fails.

@@ -16,6 +16,12 @@ module mendac_ctrl #(
     output logic        ready
 );
 
+    // Reject counts that the down-counter can't hold
+    // A count of 0 would load the counter with all ones and stretch the state to 2^COUNT_WIDTH cycles.
+    if (KICK_CYCLES < 1 || SETTLE_CYCLES < 1) begin : check_counts
+        $error("mendac_ctrl: KICK_CYCLES and SETTLE_CYCLES must be at least 1");
+    end
+
     localparam int LONGEST     = KICK_CYCLES > SETTLE_CYCLES ? KICK_CYCLES : SETTLE_CYCLES;
     localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot DNL and INL of one linearity sweep."""
+"""Plot the transfer curve, DNL and INL of one linearity sweep."""
 
 import argparse
 import sys
@@ -25,7 +25,10 @@ def main():
     codes = range(len(result.current))
     print(f"plotting {args.sweep}: DNL {result.dnl_worst:+.3f} LSB, INL {result.inl_worst:+.3f} LSB")
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    figure, (curve, top, bottom) = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True,
+                                                gridspec_kw={"height_ratios": [3, 2, 2]})
+    curve.plot(codes, result.current * 1e6, linewidth=0.8)
+    curve.set_ylabel("out (uA)")
     top.step(codes, result.dnl, where="mid", linewidth=0.8)
     top.axhline(0.5, color="red", linewidth=0.6)
     top.axhline(-0.5, color="red", linewidth=0.6)
@@ -37,7 +40,7 @@ def main():
     bottom.set_xlabel("code")
     bottom.set_xlim(0, 255)
     if args.title:
-        top.set_title(args.title, fontsize=9)
+        curve.set_title(args.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     print(f"wrote {args.out}")

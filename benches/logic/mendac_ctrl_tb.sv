@@ -1,0 +1,469 @@
+// mendac_ctrl self-checking testbench
+
+`timescale 1ns / 1ps
+
+module mendac_ctrl_tb #(
+    parameter int KICK_CYCLES   = 10,
+    parameter int SETTLE_CYCLES = 20,
+    parameter int RANDOM_CYCLES = 5000,
+    parameter int SEED          = 20261
+);
+
+    localparam int PERIOD = 100;
+    localparam int HALF   = PERIOD / 2;
+    localparam int SAMPLE = 10;
+    localparam int SHOWN  = 40;
+
+    // Clock edges after release at which the model enters each state
+    localparam int TO_KICK   = 2;
+    localparam int TO_SETTLE = TO_KICK + KICK_CYCLES;
+    localparam int TO_READY  = TO_SETTLE + SETTLE_CYCLES;
+
+    localparam int OFF    = 0;
+    localparam int KICK   = 1;
+    localparam int SETTLE = 2;
+    localparam int READY  = 3;
+
+    logic        clk = 1'b0;
+    logic        clock_enable = 1'b0;
+    logic        rst_n;
+    logic        pd;
+    logic        load;
+    logic [7:0]  code;
+    wire  [15:1] th;
+    wire  [3:0]  b;
+    wire         pd_a;
+    wire         kick;
+    wire         ready;
+
+    int          failures = 0;
+    int          checks = 0;
+    int          clock_edges = 0;
+    string       case_name = "start";
+    integer      seed = SEED;
+
+    mendac_ctrl #(
+        .KICK_CYCLES  (KICK_CYCLES),
+        .SETTLE_CYCLES(SETTLE_CYCLES)
+    ) dut (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .pd   (pd),
+        .load (load),
+        .code (code),
+        .th   (th),
+        .b    (b),
+        .pd_a (pd_a),
+        .kick (kick),
+        .ready(ready)
+    );
+
+    // Drive the clock
+    // Edges rise at 50 ns past every multiple of the period, and a stopped clock
+    // rests low, so a restart keeps the same grid. clock_enable changes only on
+    // the multiples.
+    initial begin
+        forever begin
+            #HALF clk = clock_enable;
+            #HALF clk = 1'b0;
+        end
+    end
+
+    always @(posedge clk) clock_edges++;
+
+    // Model the sequence table
+    // model_edges counts the clock edges since pd and rst_n were last both low,
+    // up to the one that enters READY.
+    int         model_edges = 0;
+    logic [7:0] model_code = '0;
+
+    always @(posedge clk or posedge pd or negedge rst_n) begin
+        if (pd || !rst_n) begin
+            model_edges <= 0;
+        end else if (model_edges < TO_READY) begin
+            model_edges <= model_edges + 1;
+        end
+    end
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            model_code <= '0;
+        end else if (load) begin
+            model_code <= code;
+        end
+    end
+
+    function automatic int model_state();
+        if (model_edges < TO_KICK) return OFF;
+        if (model_edges < TO_SETTLE) return KICK;
+        if (model_edges < TO_READY) return SETTLE;
+        return READY;
+    endfunction
+
+    function automatic string state_name(int state);
+        case (state)
+            OFF:     return "OFF";
+            KICK:    return "KICK";
+            SETTLE:  return "SETTLE";
+            default: return "READY";
+        endcase
+    endfunction
+
+    // Compare the outputs with the model
+    task automatic compare_signal(string point, string name, logic [15:0] actual, logic [15:0] expected);
+        checks++;
+        if (actual !== expected) begin
+            failures++;
+            if (failures == SHOWN + 1) begin
+                $display("further failures are counted but not shown");
+            end else if (failures <= SHOWN) begin
+                $display("FAIL %0t, %s, case '%s': %s = 'h%h, expected 'h%h (model state %s, code 'h%h)",
+                         $realtime, point, case_name, name, actual, expected, state_name(model_state()),
+                         model_code);
+            end
+        end
+    endtask
+
+    task automatic compare(string point);
+        logic [15:0] expected_th;
+        int          state;
+
+        state = model_state();
+        expected_th = (16'd1 << model_code[7:4]) - 16'd1;
+        compare_signal(point, "th", {1'b0, th}, expected_th);
+        compare_signal(point, "b", {12'b0, b}, {12'b0, model_code[3:0]});
+        compare_signal(point, "pd_a", {15'b0, pd_a}, {15'b0, state == OFF});
+        compare_signal(point, "kick", {15'b0, kick}, {15'b0, state == KICK});
+        compare_signal(point, "ready", {15'b0, ready}, {15'b0, state == READY});
+    endtask
+
+    // Compare after every clock edge and every pd or rst_n edge
+    always @(posedge clk) begin
+        #SAMPLE compare("clock edge");
+    end
+
+    always @(pd or rst_n) begin
+        #1 compare("pd or rst_n edge");
+    end
+
+    // Stimulus helpers
+    // Every step starts on a multiple of the period, where the clock falls.
+    task automatic next_slot();
+        #(PERIOD - $time % PERIOD);
+    endtask
+
+    task automatic cycles(int count);
+        repeat (count) next_slot();
+    endtask
+
+    task automatic begin_case(string name);
+        case_name = name;
+        $display("case: %s", name);
+    endtask
+
+    task automatic case_error(string message);
+        failures++;
+        $display("FAIL %0t, case '%s': %s", $realtime, case_name, message);
+    endtask
+
+    task automatic expect_state(int state);
+        if (model_state() != state) begin
+            case_error($sformatf("model in %s, not %s", state_name(model_state()), state_name(state)));
+        end
+    endtask
+
+    // Wait for a state, a few cycles more than the sequence needs
+    task automatic wait_state(int state);
+        int limit = TO_READY + 4;
+        while (model_state() != state && limit > 0) begin
+            next_slot();
+            limit--;
+        end
+        expect_state(state);
+    endtask
+
+    task automatic write_code(logic [7:0] value);
+        code = value;
+        load = 1'b1;
+        next_slot();
+        load = 1'b0;
+        code = ~value;
+    endtask
+
+    // Set pd or rst_n offset ns after the current slot
+    task automatic set_pd(logic value, int offset);
+        #offset pd = value;
+    endtask
+
+    task automatic set_rst_n(logic value, int offset);
+        #offset rst_n = value;
+    endtask
+
+    task automatic reset_during(int state, logic [7:0] value);
+        begin_case($sformatf("reset in %s", state_name(state)));
+        write_code(value);
+        pd = 1'b1;
+        cycles(2);
+        if (state != OFF) begin
+            pd = 1'b0;
+            wait_state(state);
+            if (state != READY) cycles((state == KICK ? KICK_CYCLES : SETTLE_CYCLES) / 2);
+        end
+        expect_state(state);
+        #27 rst_n = 1'b0;
+        next_slot();
+        expect_state(OFF);
+        write_code(value);
+        cycles(2);
+        #71 rst_n = 1'b1;
+        next_slot();
+        pd = 1'b0;
+        wait_state(READY);
+        cycles(2);
+    endtask
+
+    // Draw offsets in the cycle
+    // A release of pd or rst_n must keep clear of the rising edge, where the
+    // synchroniser would go metastable. An assertion may land anywhere, even on
+    // the edge, but not on the compare after it.
+    function automatic int random_below(int limit);
+        return $urandom(seed) % limit;
+    endfunction
+
+    function automatic int any_offset();
+        int offset = 1 + random_below(98);
+        return offset >= HALF + SAMPLE ? offset + 1 : offset;
+    endfunction
+
+    function automatic int early_offset();
+        return 2 + random_below(37);
+    endfunction
+
+    function automatic int late_offset();
+        return 62 + random_below(37);
+    endfunction
+
+    // Directed cases
+    task automatic directed();
+        int edges_before;
+
+        // Start 1 ns in, so that the first edges of rst_n and pd reach
+        // processes that are already waiting
+        begin_case("reset at power-up");
+        #1;
+        rst_n = 1'b0;
+        pd = 1'b1;
+        load = 1'b0;
+        code = '0;
+        clock_enable = 1'b1;
+        cycles(3);
+        #33 rst_n = 1'b1;
+        next_slot();
+        cycles(2);
+
+        begin_case("load in power-down");
+        expect_state(OFF);
+        write_code(8'hA7);
+        cycles(3);
+
+        begin_case("first wake");
+        set_pd(1'b0, 30);
+        next_slot();
+        expect_state(OFF);
+        wait_state(KICK);
+        wait_state(SETTLE);
+        wait_state(READY);
+        cycles(3);
+
+        begin_case("every code in READY");
+        for (int value = 0; value < 256; value++) begin
+            write_code(8'(value));
+        end
+        cycles(2);
+
+        begin_case("pd during the kick");
+        write_code(8'h5C);
+        set_pd(1'b1, 37);
+        next_slot();
+        cycles(3);
+        set_pd(1'b0, 12);
+        wait_state(KICK);
+        cycles(KICK_CYCLES / 2);
+        expect_state(KICK);
+        set_pd(1'b1, HALF);
+        next_slot();
+        expect_state(OFF);
+        cycles(3);
+
+        begin_case("pd during the settle");
+        set_pd(1'b0, 81);
+        wait_state(SETTLE);
+        cycles(SETTLE_CYCLES / 2);
+        expect_state(SETTLE);
+        set_pd(1'b1, 66);
+        next_slot();
+        expect_state(OFF);
+        cycles(2);
+
+        begin_case("pd pulse shorter than a cycle");
+        set_pd(1'b0, 5);
+        wait_state(READY);
+        #8 pd = 1'b1;
+        #20 pd = 1'b0;
+        next_slot();
+        expect_state(OFF);
+        wait_state(READY);
+        cycles(2);
+
+        begin_case("pd with the clock stopped");
+        write_code(8'h3E);
+        clock_enable = 1'b0;
+        cycles(3);
+        edges_before = clock_edges;
+        set_pd(1'b1, HALF);
+        #1;
+        if (pd_a !== 1'b1 || ready !== 1'b0) case_error("outputs not OFF after pd with the clock stopped");
+        next_slot();
+        write_code(8'hD2);
+        cycles(2);
+        if (clock_edges != edges_before) case_error("clock edge while the clock was stopped");
+        clock_enable = 1'b1;
+        cycles(2);
+        write_code(8'h4D);
+        cycles(2);
+
+        begin_case("second wake");
+        expect_state(OFF);
+        set_pd(1'b0, 44);
+        wait_state(KICK);
+        wait_state(READY);
+        cycles(3);
+
+        begin_case("pd released with the clock stopped");
+        set_pd(1'b1, 90);
+        next_slot();
+        write_code(8'h81);
+        clock_enable = 1'b0;
+        cycles(2);
+        set_pd(1'b0, 17);
+        cycles(3);
+        clock_enable = 1'b1;
+        next_slot();
+        expect_state(OFF);
+        next_slot();
+        expect_state(KICK);
+        wait_state(READY);
+        cycles(2);
+
+        reset_during(OFF, 8'hF0);
+        reset_during(KICK, 8'h1F);
+        reset_during(SETTLE, 8'hFF);
+        reset_during(READY, 8'h8B);
+
+        begin_case("reset with the clock stopped");
+        write_code(8'h66);
+        clock_enable = 1'b0;
+        cycles(2);
+        set_rst_n(1'b0, 50);
+        cycles(2);
+        set_rst_n(1'b1, 25);
+        cycles(2);
+        clock_enable = 1'b1;
+        wait_state(READY);
+        cycles(2);
+    endtask
+
+    // Random phase
+    task automatic random_phase();
+        int   stopped = 0;
+        int   wakes = 0;
+        int   pd_rises = 0;
+        int   resets = 0;
+        int   stops = 0;
+        int   in_state[4];
+        int   previous_state = model_state();
+        int   pd_offset;
+        int   rst_n_offset;
+        logic pd_next;
+        logic rst_n_next;
+        logic glitch;
+
+        begin_case($sformatf("random, %0d cycles, seed %0d", RANDOM_CYCLES, SEED));
+        foreach (in_state[k]) in_state[k] = 0;
+        for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
+            in_state[model_state()]++;
+            if (model_state() == READY && previous_state != READY) wakes++;
+            previous_state = model_state();
+
+            // Clock stops and restarts
+            if (stopped > 0) begin
+                stopped--;
+                if (stopped == 0) clock_enable = 1'b1;
+            end else if (random_below(150) == 0) begin
+                stopped = 1 + random_below(8);
+                stops++;
+                clock_enable = 1'b0;
+            end
+
+            // Code and load
+            code = 8'($urandom(seed));
+            load = random_below(2);
+
+            // pd and rst_n, in opposite halves of the cycle
+            pd_next = pd ? random_below(6) != 0 : random_below(50) == 0;
+            rst_n_next = rst_n ? random_below(400) != 0 : random_below(3) == 0;
+            glitch = !pd && !pd_next && random_below(300) == 0;
+            if (glitch || random_below(2)) begin
+                pd_offset = early_offset();
+                rst_n_offset = late_offset();
+            end else begin
+                pd_offset = late_offset();
+                rst_n_offset = early_offset();
+            end
+            if (pd_next && !pd) pd_offset = any_offset();
+            if (!rst_n_next && rst_n) rst_n_offset = any_offset();
+            if (pd_next && !pd || glitch) pd_rises++;
+            if (!rst_n_next && rst_n) resets++;
+
+            fork
+                begin
+                    #pd_offset pd = pd_next || glitch;
+                    if (glitch) #(2 + random_below(6)) pd = 1'b0;
+                end
+                begin
+                    #rst_n_offset rst_n = rst_n_next;
+                end
+            join
+            next_slot();
+        end
+        $display("random: %0d wakes to READY, %0d pd rises, %0d resets, %0d clock stops", wakes, pd_rises, resets,
+                 stops);
+        $display("random: cycles in OFF %0d, KICK %0d, SETTLE %0d, READY %0d", in_state[OFF], in_state[KICK],
+                 in_state[SETTLE], in_state[READY]);
+        clock_enable = 1'b1;
+        rst_n = 1'b1;
+        cycles(2);
+    endtask
+
+    // Stop a hung run
+    initial begin
+        #((RANDOM_CYCLES + 2000 + 40 * TO_READY) * PERIOD);
+        $fatal(1, "time-out at %0t, case '%s'", $realtime, case_name);
+    end
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        if (KICK_CYCLES < 1 || SETTLE_CYCLES < 1) begin
+            $fatal(1, "KICK_CYCLES and SETTLE_CYCLES must be at least 1");
+        end
+        $display("parameters: KICK_CYCLES = %0d, SETTLE_CYCLES = %0d", KICK_CYCLES, SETTLE_CYCLES);
+
+        directed();
+        random_phase();
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,47 @@
+* line drive of the model bench
+
+* Each line follows the code node while mode is low, and only the line numbered sel while mode is high
+* (th1 to th15 are lines 1 to 15, b0 to b3 are lines 16 to 19). Each level goes through its own buf_2 on
+* vddd, as the register's flops would drive it.
+bth1 dth1 0 v=v(mode) > 0.5 ? (abs(v(sel) - 1) < 0.25 ? {vddd} : 0) : (v(code) > 15.5 ? {vddd} : 0)
+bth2 dth2 0 v=v(mode) > 0.5 ? (abs(v(sel) - 2) < 0.25 ? {vddd} : 0) : (v(code) > 31.5 ? {vddd} : 0)
+bth3 dth3 0 v=v(mode) > 0.5 ? (abs(v(sel) - 3) < 0.25 ? {vddd} : 0) : (v(code) > 47.5 ? {vddd} : 0)
+bth4 dth4 0 v=v(mode) > 0.5 ? (abs(v(sel) - 4) < 0.25 ? {vddd} : 0) : (v(code) > 63.5 ? {vddd} : 0)
+bth5 dth5 0 v=v(mode) > 0.5 ? (abs(v(sel) - 5) < 0.25 ? {vddd} : 0) : (v(code) > 79.5 ? {vddd} : 0)
+bth6 dth6 0 v=v(mode) > 0.5 ? (abs(v(sel) - 6) < 0.25 ? {vddd} : 0) : (v(code) > 95.5 ? {vddd} : 0)
+bth7 dth7 0 v=v(mode) > 0.5 ? (abs(v(sel) - 7) < 0.25 ? {vddd} : 0) : (v(code) > 111.5 ? {vddd} : 0)
+bth8 dth8 0 v=v(mode) > 0.5 ? (abs(v(sel) - 8) < 0.25 ? {vddd} : 0) : (v(code) > 127.5 ? {vddd} : 0)
+bth9 dth9 0 v=v(mode) > 0.5 ? (abs(v(sel) - 9) < 0.25 ? {vddd} : 0) : (v(code) > 143.5 ? {vddd} : 0)
+bth10 dth10 0 v=v(mode) > 0.5 ? (abs(v(sel) - 10) < 0.25 ? {vddd} : 0) : (v(code) > 159.5 ? {vddd} : 0)
+bth11 dth11 0 v=v(mode) > 0.5 ? (abs(v(sel) - 11) < 0.25 ? {vddd} : 0) : (v(code) > 175.5 ? {vddd} : 0)
+bth12 dth12 0 v=v(mode) > 0.5 ? (abs(v(sel) - 12) < 0.25 ? {vddd} : 0) : (v(code) > 191.5 ? {vddd} : 0)
+bth13 dth13 0 v=v(mode) > 0.5 ? (abs(v(sel) - 13) < 0.25 ? {vddd} : 0) : (v(code) > 207.5 ? {vddd} : 0)
+bth14 dth14 0 v=v(mode) > 0.5 ? (abs(v(sel) - 14) < 0.25 ? {vddd} : 0) : (v(code) > 223.5 ? {vddd} : 0)
+bth15 dth15 0 v=v(mode) > 0.5 ? (abs(v(sel) - 15) < 0.25 ? {vddd} : 0) : (v(code) > 239.5 ? {vddd} : 0)
+bb0 db0 0 v=v(mode) > 0.5 ? (abs(v(sel) - 16) < 0.25 ? {vddd} : 0) : (floor((v(code) + 0.25)/1) - 2*floor((v(code) + 0.25)/2))*{vddd}
+bb1 db1 0 v=v(mode) > 0.5 ? (abs(v(sel) - 17) < 0.25 ? {vddd} : 0) : (floor((v(code) + 0.25)/2) - 2*floor((v(code) + 0.25)/4))*{vddd}
+bb2 db2 0 v=v(mode) > 0.5 ? (abs(v(sel) - 18) < 0.25 ? {vddd} : 0) : (floor((v(code) + 0.25)/4) - 2*floor((v(code) + 0.25)/8))*{vddd}
+bb3 db3 0 v=v(mode) > 0.5 ? (abs(v(sel) - 19) < 0.25 ? {vddd} : 0) : (floor((v(code) + 0.25)/8) - 2*floor((v(code) + 0.25)/16))*{vddd}
+
+* buffer the lines
+xbth1 dth1 0 0 vddd vddd th1 sky130_fd_sc_hd__buf_2
+xbth2 dth2 0 0 vddd vddd th2 sky130_fd_sc_hd__buf_2
+xbth3 dth3 0 0 vddd vddd th3 sky130_fd_sc_hd__buf_2
+xbth4 dth4 0 0 vddd vddd th4 sky130_fd_sc_hd__buf_2
+xbth5 dth5 0 0 vddd vddd th5 sky130_fd_sc_hd__buf_2
+xbth6 dth6 0 0 vddd vddd th6 sky130_fd_sc_hd__buf_2
+xbth7 dth7 0 0 vddd vddd th7 sky130_fd_sc_hd__buf_2
+xbth8 dth8 0 0 vddd vddd th8 sky130_fd_sc_hd__buf_2
+xbth9 dth9 0 0 vddd vddd th9 sky130_fd_sc_hd__buf_2
+xbth10 dth10 0 0 vddd vddd th10 sky130_fd_sc_hd__buf_2
+xbth11 dth11 0 0 vddd vddd th11 sky130_fd_sc_hd__buf_2
+xbth12 dth12 0 0 vddd vddd th12 sky130_fd_sc_hd__buf_2
+xbth13 dth13 0 0 vddd vddd th13 sky130_fd_sc_hd__buf_2
+xbth14 dth14 0 0 vddd vddd th14 sky130_fd_sc_hd__buf_2
+xbth15 dth15 0 0 vddd vddd th15 sky130_fd_sc_hd__buf_2
+xbb0 db0 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
+xbb1 db1 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
+xbb2 db2 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
+xbb3 db3 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
+xbpd ctl_pd 0 0 vddd vddd pd_a sky130_fd_sc_hd__buf_2
+xbkick ctl_kick 0 0 vddd vddd kick sky130_fd_sc_hd__buf_2

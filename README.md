@@ -65,9 +65,11 @@ wake releases both lines together.
 ## Results
 
 The figures below come from `signoff run signoff/mendac.toml` of 2026-12-20 on this revision, whose verdict was
-OPEN because of the unbuilt parts in `signoff/pending`. In that run the array is the extracted layout (Magic,
-capacitance only) and the bias, switches, dump clamp and LED load are schematic, with junction areas and the
-estimated loads of the wires outside the array, and the logic runs in d_cosim. No figure comes from the model.
+SIGNOFF PASS. In that run the array is the extracted layout (Magic, capacitance only) and the bias, switches,
+dump clamp and LED load are schematic, with junction areas and the estimated loads of the wires outside the
+array, and the logic runs in d_cosim. The model_agree row compares the Verilog-A model with those transistors,
+and the logic and flow rows come from Icarus and the OpenROAD flow. doc/datasheet.md is the user's guide to the
+macro, with every figure, its source and its run.
 The worst corner is the worst over tt, ss_cold, ss_hot and ff_hot, and a row that binds one corner shows only
 that corner.
 
@@ -90,17 +92,29 @@ that corner.
 | supply | 130 uA at tt | 64.4 uA | (tt only) | supply |
 | settle_stretch (stretch) | 200 ns | 110 ns | 136 ns (ss_hot) | settle |
 | bias_load (own row) | 30 pF | 24.6 pF | 25.4 pF (ss_cold) | biasload |
-| model_agree | 0.15 LSB | not built | | model |
-| logic_bench, logic_reset | 0 | not built | | logic |
-| flow_setup, flow_hold, flow_violations | 0 ns slack, 0 violations | not built | | flow |
+| model_agree | 0.15 LSB at tt | 0.00042 to 0.00044 LSB over 3 samples | (tt only) | model |
+| cell_weight (own row) | 0.5 LSB | 0.00001 LSB | 0.00001 LSB | cells |
+| logic_bench | 0 checks failed | 0 of 47042 | (one run) | logic |
+| logic_reset | 0 unknown outputs | 0 | (one run) | logic |
+| flow_setup | 0 ns | 66.23 ns | slow and fast libraries, 5% derate | flow |
+| flow_hold | 0 ns | 0.138 ns | slow and fast libraries, 5% derate | flow |
+| flow_violations | 0 | 0 | (one run) | flow |
 
 The linearity rows hold over ten fixed-seed mismatch samples at each corner. `signoff sim signoff/mendac.toml
-linearity --corner tt` repeats the ten samples at tt. The plot shows DNL and INL of sample 10, the one with the
-largest INL at tt (written by `tools/plot_linearity.py` from that run's sweep). The planted circuit fault
-tests/faults/vbc_clamp_on_pdb.patch was caught in the same run by pd_mid_peak, with the mid node 510 to 624 mV
-above vdda at the four corners.
+linearity --corner tt` repeats the ten samples at tt. The plot shows the transfer curve, DNL and INL of sample
+10, the one with the largest INL at tt (`make plots` draws it from that run's sweep).
 
-![DNL and INL at tt, mismatch sample 10, extracted array](doc/linearity_tt.png)
+The model bench takes the 19 cell currents, the spare's current and the output conductance from one transistor
+deck, which then sweeps every code, and runs the Verilog-A model with them into the same load (R2 of the plan
+review). Over 2000 seeds drawn from the measured unit sigma, the model's DNL and INL spread is recorded in
+doc/spread.rst (`make spread`, outside CI).
+
+Three planted faults were caught in the same run: the circuit fault tests/faults/vbc_clamp_on_pdb.patch by pd_mid_peak (the mid node 510 to 624 mV above vdda at the
+four corners), the circuit fault tests/faults/core_binary_lines_reversed.patch, which moves the model's binary
+cell currents, by cell_weight (7.0 LSB at every corner), and the logic fault
+tests/faults/ctrl_decode_off_by_one.patch by logic_bench (5205 checks failed).
+
+![Transfer curve, DNL and INL at tt, mismatch sample 10, extracted array](doc/linearity_tt.png)
 
 Every bench was also run once at eleven crossed corners of process, supply, temperature, passives and a
 logic supply apart from vdda, outside CI, and met every row there (doc/crossed_corners.rst).
@@ -149,14 +163,14 @@ layout` on 2026-12-20.
 
 The project needs the `signoff` command, which is installed on the build machine. `signoff run` on each
 configuration in signoff/ is the sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off.
-The verdict of signoff/mendac.toml is OPEN today, because the parts listed in `signoff/pending` (the Verilog-A
-model, the logic's own bench and flow, and the faults that come with them) are not built yet. signoff/array.toml,
-the drawn array alone, gives SIGNOFF PASS. CI prints the list at the end of every run.
+Both signoff/mendac.toml and signoff/array.toml, the drawn array alone, give SIGNOFF PASS, and
+`signoff/pending`, the list of figures not yet met, is empty. CI prints the list at the end of every run.
 
 ## Running it
 
-On a machine with ngspice, Verilator, Yosys, the sky130A PDK under PDK_ROOT and the `signoff` command, two
-commands build everything and run the macro at typical, then run the tests and the whole sign-off:
+On a machine with ngspice, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow scripts under
+FLOW_HOME, Magic, Netgen, KLayout, the sky130A PDK under PDK_ROOT and the `signoff` command, two commands build
+everything and run the macro at typical, then run the tests and the whole sign-off:
 
 ```
 python3 -m pip install numpy scipy pytest matplotlib gdstk && make sim
@@ -165,8 +179,11 @@ make check
 
 `make check` is the test command that CI runs (`.ci/run`). Other targets are `make cosim` (the d_cosim model
 of the logic), `make tables` (gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt in build/gmid),
-`make generated` (rewrites the array's placement table and netlist and the function testbench from their
-scripts), `make layout` (draws the array into build/gds and checks its placement) and `make test`.
+`make model` (compiles model/mendac.va with OpenVAF into build/model), `make generated` (rewrites the array's
+placement table and netlist and the function testbench from their scripts), `make layout` (draws the array into
+build/gds and checks its placement), `make logic` (the Icarus benches), `make flow` (the OpenROAD flow of
+mendac_ctrl), `make spread` (the model's DNL and INL spread, doc/spread.rst), `make plots` (the datasheet's plots
+from the last sign-off run) and `make test`.
 While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one bench at one corner.
 
 | Bench | What it does | Run time at tt |
@@ -180,6 +197,10 @@ While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one b
 | supply | vdda current at code 255 | 11 s |
 | settle | 0 to 255 step through the register, settling to 0.5 LSB, and vbp's excursion | 110 s |
 | biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 26 s |
+| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; prints inl_diff_lsb (benches/model.py) | 512 to 551 s a sample |
+| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner; prints each cell's error against its weight | 13 to 131 s |
+| logic | Icarus: self-checking testbench of mendac_ctrl against a reference model of the sequence table, and the reset test (benches/logic.py) | 1 s |
+| flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 97 s |
 | array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 40 s |
 
 The run times are those of `signoff run` on both configurations on 2026-12-20, with up to eight runs side by side

@@ -1,0 +1,214 @@
+# mendac datasheet
+
+mendac is an 8-bit segmented current-steering DAC for SKY130, delivered as a hard macro. It sets the LED drive
+reference of a photoplethysmography front end: it sources 0 to 51.0 uA in 200 nA steps into the LED driver's
+diode-connected NMOS input. It is powered down between LED pulses and wakes on a clocked sequence. Nothing is
+trimmed.
+
+The four MSBs drive 15 unary cells of 16 unit sources, and the four LSBs drive binary cells of 8, 4, 2 and 1
+units. The 255 units and one spare sit in a 16 by 16 array placed as a Latin square, so that linear and pure
+quadratic gradients cancel in every cell. Each cell steers its current to out or to a dump clamp through a
+pfet_01v8_lvt pair. A kick branch speeds up the bias lines at wake.
+
+## Block diagram
+
+```
+          iref (1 uA)                       code[7:0] load pd rst_n clk
+              |                                         |
+        +-----v------+   vbp, vbc   +--------------+  +-v-----------------+
+        | mendac_bias|------------->| mendac_array |  | mendac_ctrl (SV)  |
+        | 1:8 mirror |   pd_a, kick | 16x16 units  |  | register, decode, |
+        | kick, clamp|<-----+       | + dummy ring |  | wake sequencer    |
+        +------------+      |       +------+-------+  +--+----------------+
+                            |         19 cell lines      | th[15:1] b[3:0]
+                            |       +------v-------+     | pd_a kick ready
+                            +-------| 19 x         |<----+
+                                    | mendac_switch|----> out (to the LED driver)
+                                    +------+-------+
+                                           +----> dump -> mendac_dump (diode clamp)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | Analog supply and its ground |
+| vddd | supply | Logic supply, a pin of its own so that the analog power-down current can be measured alone |
+| iref | in | Reference current sourced into the pin, on in power-down |
+| out | out | DAC current into the LED driver's input |
+| clk | in | Clock of the register and the wake sequencer. It may stop while pd is high |
+| rst_n | in | Asynchronous reset, active low, released through a two-flop synchroniser. It clears the code to 0 |
+| pd | in | Power-down request, high = down. It acts at once with no clock, and its release is synchronised |
+| code[7:0], load | in | Code and its write strobe, synchronous to clk |
+| ready | out | High once the output has settled after a wake |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda, vddd | 1.71 | 1.80 | 1.89 | V |
+| Temperature | 0 | 27 | 70 | C |
+| iref (at 0.60 V, 10 MOhm source) | | 1.00 | | uA |
+| out voltage | 0.2 | | 1.0 | V |
+| clk | | 10 | | MHz |
+| Load on out | | nfet_01v8 diode W 10 um, L 2 um, with 2 pF | | |
+
+## Electrical characteristics
+
+The figures hold over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C), ss_hot (ss,
+1.71 V, 70 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C), with vddd equal to vdda, into the load
+above. Min and max are taken over those corners, and over the ten fixed-seed mismatch samples at each corner
+where the row says so. Typ is tt.
+
+The Source column says what was simulated. "Extracted" means the unit-source array as drawn and extracted by
+Magic (capacitance only), with the bias, switches, dump clamp and LED load as schematics with junction areas and
+estimated wire loads, and the logic in d_cosim. The array is the only drawn block. "Model" means the Verilog-A
+model or its Python equations. The runs are:
+
+- S: `signoff run signoff/mendac.toml` on 2026-12-20, verdict SIGNOFF PASS.
+- A: `signoff run signoff/array.toml` on 2026-12-20, verdict SIGNOFF PASS.
+- P: `make spread` on 2026-12-20 (doc/spread.rst).
+- L: `make layout` on 2026-12-20 (tools/draw_array.py).
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Resolution | | | 8 | | bits | | |
+| LSB | endpoint fit, 40 mismatch samples | 198.1 | 198.9 to 201.4 | 201.8 | nA | extracted | S |
+| Full-scale current | code 255, nominal | 50.78 | 50.97 | 51.11 | uA | extracted | S |
+| Full-scale current | code 255, 40 mismatch samples | 50.52 | | 51.46 | uA | extracted | S |
+| Zero-scale current | code 0, 40 mismatch samples | 0.028 | 0.031 | 0.036 | nA | extracted | S |
+| DNL, absolute, worst code | 40 mismatch samples | 0.108 | 0.121 to 0.182 | 0.189 | LSB | extracted | S |
+| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.103 | 0.116 to 0.309 | 0.320 | LSB | extracted | S |
+| DNL, absolute, worst code | 2000 seeds, unit sigma from 8 transistor samples | | see below | | LSB | model | P |
+| Output resistance | code 255, out 0.2 to 1.0 V | 243 (ss_hot) | | | MOhm | extracted | S |
+| Output current change | code 255, out 0.2 to 1.0 V, ss_cold | | 0.014 | | LSB | extracted | S |
+| Wake time to +-1 LSB | code 255, from pd falling | 1.46 | 1.46 | 2.57 | us | extracted | S |
+| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 20 | 3.106 | 3.118 | 3.118 | us | extracted | S |
+| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 108.8 | 110.0 | 135.9 | ns | extracted | S |
+| Supply current of vdda | code 255 | | 64.4 | | uA | extracted | S |
+| Supply current of vdda | power-down, 20 to 25 us after pd | 4.7 | 5.4 | 6.8 | nA | extracted | S |
+| Output current in power-down | 20 to 25 us after pd | 0.12 | 0.13 | 0.15 | nA | extracted | S |
+| Output below 0.1 LSB after pd rises | code 255 | 0.147 | 0.150 | 0.176 | us | extracted | S |
+| Charge into out after pd rises | code 255, to 25 us | 0.35 | 0.38 | 0.52 | pC | extracted | S |
+| Peak of a unit mid node, relative to vdda | first wake through power-down | -335 | | -290 | mV | extracted | S |
+| Bias line capacitance, larger of vbp and vbc | kick on and off | 23.8 | 24.6 | 25.4 | pF | extracted | S |
+| Model INL against transistor INL | tt, 3 mismatch samples, same deck and seed | 0.00042 | | 0.00044 | LSB | model and extracted | S |
+| Array area | drawn, with the dummy and substrate rings | | 0.0297 | | mm2 | layout | L |
+
+The LSB, DNL and INL rows give, for Typ, the range over the ten samples at tt. The output resistance and the output
+current change are held at ss_cold by the specification, and ss_hot gives the lower resistance, so the table
+shows that. The mid node row shows how far below vdda the highest probed unit mid node stays, and a positive
+figure would mean that the cascodes had cut while the sources still conducted.
+
+## Wake sequence
+
+The sequencer in mendac_ctrl holds the analog core off until pd has been low for two clock edges, then kicks the
+bias lines for KICK_CYCLES cycles, waits SETTLE_CYCLES cycles and raises ready.
+
+| State | pd_a | kick | ready | Leaves when |
+|---|---|---|---|---|
+| OFF | 1 | 0 | 0 | pd has been low for two synchroniser edges (reset holds OFF) |
+| KICK | 0 | 1 | 0 | KICK_CYCLES have passed, or pd rises (to OFF at once) |
+| SETTLE | 0 | 0 | 0 | SETTLE_CYCLES have passed, or pd rises |
+| READY | 0 | 0 | 1 | pd rises |
+
+A load updates the 19 decoded lines at the next clock edge in every state, so you can write the code while the
+macro is powered down and it wakes at that code. At 10 MHz with the default KICK_CYCLES of 10 and SETTLE_CYCLES
+of 20, ready rises 3.11 to 3.12 us after pd falls, while the output is within 1 LSB of its final value after 1.46
+us (tt) to 2.57 us (ff_hot). The error at the end of the kick is -6.5 LSB (ss_cold) to +19.2 LSB (ss_hot) (run S,
+wake bench).
+
+![Wake at code 255, tt, extracted array](wake_tt.png)
+
+The plot comes from the wake bench of run S at tt, rerun with its waveforms written (`make plots`). The spike at
+about 2.1 us is the charge that the steering switches move as pd_a falls. It lasts a few nanoseconds and the
+wake row counts it.
+
+## Power-down entry
+
+When pd rises, pd_a steers every cell to dump at once, without a clock, and the register keeps its code. vbp is
+clamped to vdda at once, and vbc follows through a delay of 1.3 to 1.8 us (doc/notes/power_down_entry.rst), so the cascodes stay on until the
+unit sources are off and no unit's inner node is pumped above vdda. The output current falls under 0.1 LSB
+within 0.18 us at every corner. In power-down the iref diode keeps conducting the reference, which does not come
+from vdda, and vdda draws under 7 nA (run S, powerdown bench).
+
+## Transfer curve
+
+![Transfer curve, DNL and INL at tt, mismatch sample 10, extracted array](linearity_tt.png)
+
+The plot shows mismatch sample 10 at tt, the sample with the largest INL at tt in run S (linearity bench,
+`make plots`).
+
+## Model
+
+model/mendac.va is an event-free Verilog-A model of the output, which OpenVAF compiles (`make model`, into
+build/model/mendac.osdi). Load it in ngspice with `pre_osdi build/model/mendac.osdi` in a `.control` section and
+give it a model card, for example `.model mendac_model mendac i_th1=3.2e-6 ... gout=3.4e-9`. Its ports are vdda,
+vssa, out, pd_a, th1 to th15 and b0 to b3.
+
+The output current is the sum of the cell currents that the lines turn on, with the output conductance shared
+among them:
+
+    I(out) = izero + Ion * (1 - gout / Ifull * (V(out) - vref))
+
+Ion is the sum of i_th1 to i_th15 and i_b0 to i_b3 over the cells whose line is high and whose pd_a is low,
+each weighted by a tanh of its line voltage about vline (0.9 V) with a swing of vswing (50 mV), and Ifull is the
+sum of all 19. The cells that are off and the spare (i_spare) flow from vdda to vssa, as the dump does. The model
+has no dynamics, no compliance limit and no bias current, so use it for static records within 0.2 to 1.0 V.
+
+The model bench (`benches/model.py`) takes every parameter in one transistor deck at one seed: each cell current
+with its line alone on and out forced to vref (0.8 V), izero with every line off, the spare's current through a
+sense source in a copy of mendac_core, and gout from code 255 with out forced to 0.2 and 1.0 V. The same deck
+then sweeps every code into the LED load, and the model is swept into the same load with those parameters. At
+tt the two INL curves agree within 0.00044 LSB over three samples (row model_agree, 0.15 LSB allowed).
+
+The cells bench takes the same parameters at every corner on the nominal netlist (run S):
+
+| Corner | Unit current (nA) | gout (nS) | izero at out = 0.8 V (nA) | Worst cell weight error (LSB) |
+|---|---|---|---|---|
+| tt | 199.89 | 3.46 | 0.019 | 0.00001 |
+| ss_cold | 199.14 | 3.57 | 0.017 | 0.00001 |
+| ss_hot | 200.02 | 4.11 | 0.019 | 0.00001 |
+| ff_hot | 200.45 | 3.39 | 0.022 | 0.00001 |
+
+Over the three mismatch samples of the model bench the unit sigma is 1.24 to 1.61%, and the worst cell is 0.09
+to 0.12 LSB from its weight.
+
+## DNL and INL spread
+
+`make spread` runs the model bench over eight more mismatch samples at tt, pools the unary cells into a unit
+sigma, and draws the 255 units from it for 2000 seeds with the model's equations. doc/spread.rst records the
+command and the result, and these are model figures with independent units and no gradient.
+
+![Worst DNL and INL over the seeds of the model](spread.png)
+
+## Logic
+
+mendac_ctrl is synthesisable SystemVerilog. Its testbench in Icarus compares every output with a reference model
+of the sequence table over directed cases and 5000 random cycles (47042 checks, no failure), and its reset test
+finds no unknown output after reset (run S, logic bench). The stock OpenROAD flow on sky130hd places and routes
+it at 10 MHz in 70.5 by 70.5 um with no routing or antenna violation, and with 66.2 ns of setup slack and 0.138
+ns of hold slack at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate (run
+S, flow bench).
+
+## Layout
+
+![Drawn array, unit strips coloured by cell line](array_layout.png)
+
+The array measures 226.2 by 131.2 um with its dummy ring and substrate ring. DRC in Magic and KLayout is clean,
+LVS matches 648 devices and 24 ports, and the extracted wiring adds 9.91 pF in all (run A). The README's Layout
+section describes the drawing.
+
+## What is not verified
+
+- Only the unit-source array is drawn. The bias block, switches, dump clamp and the macro's top level are
+  schematics with estimated wire loads, and the routed logic is not merged with the analog layout.
+- The flow's own LVS (`make lvs`) fails as installed and is not run. The kit's full KLayout deck, run once outside
+  CI on the flow's GDS, found one m3.6 minimum-area error at the code[2] pin, which the flow's routing check
+  does not count.
+- Noise is not simulated. ngspice devices are silent in transient.
+- Corners beyond the four above were run once, outside CI, at eleven crossed corners (doc/crossed_corners.rst).
+  The linearity bench was not part of the final crossed runs.
+- The mismatch samples are ten a corner for linearity and three for the model. The spread is a model figure.
+- The model has no dynamics: wake, settling and power-down come from the transistor benches only.
+- No ESD, latch-up beyond the layout rules, ageing or supply noise analysis is done.
