@@ -255,3 +255,18 @@ def test_partial_table_must_continue_the_codes(tmp_path):
     path.write_text("v-sweep i(vsense)\n 0.0 1e-9\n 1.0 x\n")
     with pytest.raises(ModelError):
         bench.read_partial(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cell_figures_pick_the_worst_cell_in_both_orders(order):
+    from benches.model import cell_figures
+
+    parameters = {f"i_{name}": 200e-9 * WEIGHTS[name] for name in CELLS}
+    parameters.update(i_spare=200e-9, izero=0.0, gout=3e-9)
+    first, second = ("th3", "th9")[::order]
+    parameters[f"i_{first}"] += 0.3 * 200e-9
+    parameters[f"i_{second}"] -= 0.4 * 200e-9
+    figures = dict(cell_figures(parameters))
+    # The LSB moves by -0.1/255 of a unit, which the tolerance covers
+    assert figures["weight_err_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert figures["weight_worst_line"] == CELLS.index(second) + 1
