@@ -3,6 +3,7 @@
 
 import argparse
 import datetime
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,15 +23,31 @@ UNIT_CURRENT = 200e-9
 UNITS_PER_UNARY = WEIGHTS["th1"]
 
 
-def measure(samples, folder):
-    """Run the model bench at tt over the mismatch samples, and return each sample's parameters."""
-    command = ["signoff", "sim", CONFIG, "model", "--corner", "tt", "--samples", str(samples), "--out", str(folder)]
-    print("spread: " + " ".join(command), file=sys.stderr, flush=True)
-    subprocess.run(command, cwd=ROOT, check=True)
-    files = sorted((folder / "spec" / "model").glob("tt_sample_*/parameters.txt"))
-    if len(files) != samples:
-        raise ModelError(f"expected {samples} parameter files under {folder}, found {len(files)}")
-    return [read_parameters(path) for path in files]
+def measure(samples, folder, simulate=True):
+    """Run the model bench at tt over the mismatch samples. Return the parameters of every sample that took its
+    cell currents, and signoff's lines on the runs that failed."""
+    failures = []
+    if simulate:
+        command = ["signoff", "sim", CONFIG, "model", "--corner", "tt", "--samples", str(samples),
+                   "--out", str(folder)]
+        print("spread: " + " ".join(command), file=sys.stderr, flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        sys.stderr.write(result.stdout + result.stderr)
+        (folder / "sim.log").write_text(result.stdout + result.stderr)
+    log = folder / "sim.log"
+    if not log.is_file():
+        raise ModelError(f"{log} is missing: run the transistor samples first")
+    failures = [line.strip() for line in log.read_text().splitlines() if re.search(r"\d+ of \d+ runs failed", line)]
+    measured = []
+    for sample in range(1, samples + 1):
+        path = folder / "spec" / "model" / f"tt_sample_{sample}" / "parameters.txt"
+        if path.is_file():
+            measured.append(read_parameters(path))
+        else:
+            failures.append(f"tt sample {sample} has no cell currents")
+    if len(measured) < 3:
+        raise ModelError(f"only {len(measured)} of {samples} samples took their cell currents")
+    return measured, failures
 
 
 def unit_sigma(measured):
@@ -66,7 +83,7 @@ def rows(dnl, inl):
     return header, body
 
 
-def record(path, command, sigma, source, seeds, dnl, inl, plot_path):
+def record(path, command, sigma, source, seeds, dnl, inl, plot_path, failures=(), reused=False):
     """Write the spread, with the command that made it, as a reStructuredText page."""
     header, body = rows(dnl, inl)
     widths = [max(len(row[k]) for row in [header] + body) for k in range(len(header))]
@@ -92,6 +109,14 @@ def record(path, command, sigma, source, seeds, dnl, inl, plot_path):
         else:
             text.append(f"No seed failed the {name} limit.")
     text.append("")
+    if reused:
+        text += ["The transistor samples were not run again: they are those that the previous `make spread` left in",
+                 "build/spread/runs, whose signoff output is kept there as sim.log.", ""]
+    if failures:
+        text += ["The transistor runs that gave the sigma had these failures (a sample whose sweep failed still",
+                 "counts if it took its cell currents first):", ""]
+        text += [f"- {line}" for line in failures]
+        text.append("")
     if plot_path:
         text += [f".. image:: {Path(plot_path).name}", ""]
     Path(path).write_text("\n".join(text))
@@ -121,20 +146,23 @@ def main():
     parser.add_argument("--seeds", type=int, default=2000, help="model seeds to draw")
     parser.add_argument("--samples", type=int, default=8, help="transistor mismatch samples that give the sigma")
     parser.add_argument("--sigma", type=float, help="unit sigma in percent, in place of the transistor runs")
+    parser.add_argument("--no-sim", action="store_true", help="read the transistor samples of the last run")
     parser.add_argument("--out", type=Path, default=RUNS / "spread.csv", help="worst DNL and INL of each seed")
     parser.add_argument("--plot", type=Path, help="histogram of the worst DNL and INL")
     parser.add_argument("--record", type=Path, help="page that records the spread and the command")
     arguments = parser.parse_args()
 
+    failures = []
     try:
         if arguments.sigma is None:
-            measured = measure(arguments.samples, RUNS / "runs")
+            measured, failures = measure(arguments.samples, RUNS / "runs", simulate=not arguments.no_sim)
             sigma = unit_sigma(measured)
-            source = f"{arguments.samples} transistor samples at tt, {15 * arguments.samples} unary cells"
+            source = (f"{len(measured)} of {arguments.samples} transistor samples at tt, "
+                      f"{15 * len(measured)} unary cells")
         else:
             sigma = arguments.sigma / 100
             source = "given on the command line"
-    except (ModelError, subprocess.CalledProcessError) as error:
+    except (ModelError, OSError) as error:
         print(f"spread: error: {error}", file=sys.stderr)
         return 1
     print(f"spread: unit sigma {sigma * 100:.3f}% ({source})", file=sys.stderr, flush=True)
@@ -153,7 +181,8 @@ def main():
         plot(dnl, inl, sigma, arguments.plot)
     if arguments.record:
         command = "python3 tools/spread.py " + " ".join(sys.argv[1:])
-        record(arguments.record, command, sigma, source, arguments.seeds, dnl, inl, arguments.plot)
+        record(arguments.record, command, sigma, source, arguments.seeds, dnl, inl, arguments.plot, failures,
+               reused=arguments.no_sim and arguments.sigma is None)
     return 0
 
 

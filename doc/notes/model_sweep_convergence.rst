@@ -22,3 +22,8 @@ rest at 1000 gave the same DNL and INL, to six digits, as the sweep at 1000 alon
 
 The linearity deck keeps its factor of 1000 and has converged at every fixed seed of CI, but it can fail in the
 same way on another seed.
+
+The second `make spread` ran beside a CI run, with about 15 runs on 8 cores. Sample 7's sweep had not finished
+when the bench's 30 minutes ran out, and signoff stopped it. Its cell currents had been taken before the sweep,
+so tools/spread.py now takes the unit sigma from every sample that took its cell currents, records the runs that
+failed, and can read the samples of the last run again (`--no-sim`), which doc/spread.rst shows.

@@ -64,8 +64,8 @@ wake releases both lines together.
 
 ## Results
 
-The figures below come from `signoff run signoff/mendac.toml` of 2026-12-20 on this revision, whose verdict was
-SIGNOFF PASS. In that run the array is the extracted layout (Magic, capacitance only) and the bias, switches,
+The figures below come from `signoff run signoff/mendac.toml` in the CI run of 2026-12-20 on a clean clone of
+commit d4b1ee7, whose verdict was SIGNOFF PASS. In that run the array is the extracted layout (Magic, capacitance only) and the bias, switches,
 dump clamp and LED load are schematic, with junction areas and the estimated loads of the wires outside the
 array, and the logic runs in d_cosim. The model_agree row compares the Verilog-A model with those transistors,
 and the logic and flow rows come from Icarus and the OpenROAD flow. doc/datasheet.md is the user's guide to the
@@ -203,13 +203,20 @@ While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one b
 | flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 97 s |
 | array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 40 s |
 
-The run times are those of `signoff run` on both configurations on 2026-12-20, with up to eight runs side by side
-and the crossed-corner runs beside them. The linearity sweep needs gmin stepping at every code in signoff's
-HSPICE compatibility (doc/notes/extracted_sweep.rst), which makes it the longest part of CI: in the CI run below
-a sample took 518 s at tt and 142 to 175 s at the other corners. The whole CI run (`.ci/run` on a clean clone of
-commit c72306e with an empty HOME) took 24 min 5 s on 8 cores and 168 CPU-minutes, of which `make check` took
-1441 s. It gave the same sign-off table as the Results above, SIGNOFF PASS for signoff/array.toml and OPEN for
-signoff/mendac.toml.
+The run times of the first ten benches are those of `signoff run` on both configurations on 2026-12-20 before the
+model was built, with up to eight runs side by side and the crossed-corner runs beside them. Those of model,
+cells, logic and flow come from a `signoff run signoff/mendac.toml` of 2026-12-20 with nothing beside it. The
+linearity sweep needs gmin stepping at every code in signoff's HSPICE compatibility
+(doc/notes/extracted_sweep.rst), and with the model bench it makes the longest part of CI.
+
+The last CI run, `.ci/run` on a clean clone of commit d4b1ee7 with an empty HOME, passed in 41 min 59 s on 8
+cores and 174 CPU-minutes, of which `make check` took 2516 s. `make spread` ran beside it for most of that time,
+with about 15 runs on the 8 cores, so the time is longer than CI takes alone. With nothing beside it, `signoff run
+signoff/mendac.toml` of the same benches took 25 min 53 s earlier that day, so CI alone should come near its
+30-minute aim, but CI alone was not timed. The run before it, of commit
+c72306e without the model, logic and flow benches, took 24 min 5 s. The CI run gave the same sign-off table as
+the Results above, SIGNOFF PASS for signoff/array.toml and for signoff/mendac.toml, with an empty
+`signoff/pending`.
 
 ## Design notes
 

@@ -65,9 +65,11 @@ Magic (capacitance only), with the bias, switches, dump clamp and LED load as sc
 estimated wire loads, and the logic in d_cosim. The array is the only drawn block. "Model" means the Verilog-A
 model or its Python equations. The runs are:
 
-- S: `signoff run signoff/mendac.toml` on 2026-12-20, verdict SIGNOFF PASS.
-- A: `signoff run signoff/array.toml` on 2026-12-20, verdict SIGNOFF PASS.
-- P: `make spread` on 2026-12-20 (doc/spread.rst).
+- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit d4b1ee7, 2026-12-20, verdict
+  SIGNOFF PASS.
+- A: `signoff run signoff/array.toml` in the same CI run, verdict SIGNOFF PASS.
+- P: `python3 tools/spread.py --no-sim --seeds 2000 --samples 8` on the eight transistor samples that `make spread`
+  ran on 2026-12-20 (doc/spread.rst).
 - L: `make layout` on 2026-12-20 (tools/draw_array.py).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
@@ -79,7 +81,8 @@ model or its Python equations. The runs are:
 | Zero-scale current | code 0, 40 mismatch samples | 0.028 | 0.031 | 0.036 | nA | extracted | S |
 | DNL, absolute, worst code | 40 mismatch samples | 0.108 | 0.121 to 0.182 | 0.189 | LSB | extracted | S |
 | INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.103 | 0.116 to 0.309 | 0.320 | LSB | extracted | S |
-| DNL, absolute, worst code | 2000 seeds, unit sigma from 8 transistor samples | | see below | | LSB | model | P |
+| DNL, absolute, worst code | 2000 seeds, unit sigma 1.58% from 8 transistor samples | | 0.166 mean | 0.344 | LSB | model | P |
+| INL, absolute, worst code | 2000 seeds, as above | | 0.222 mean | 0.496 | LSB | model | P |
 | Output resistance | code 255, out 0.2 to 1.0 V | 243 (ss_hot) | | | MOhm | extracted | S |
 | Output current change | code 255, out 0.2 to 1.0 V, ss_cold | | 0.014 | | LSB | extracted | S |
 | Wake time to +-1 LSB | code 255, from pd falling | 1.46 | 1.46 | 2.57 | us | extracted | S |
@@ -176,9 +179,15 @@ to 0.12 LSB from its weight.
 
 ## DNL and INL spread
 
-`make spread` runs the model bench over eight more mismatch samples at tt, pools the unary cells into a unit
+`make spread` runs the model bench over eight mismatch samples at tt, pools the unary cells into a unit
 sigma, and draws the 255 units from it for 2000 seeds with the model's equations. doc/spread.rst records the
-command and the result, and these are model figures with independent units and no gradient.
+command and the result, and these are model figures with independent units and no gradient. The unit sigma of
+the eight samples is 1.58%, against the 1.5% that the unit was sized for.
+
+| Figure | Worst over 2000 seeds (LSB) | Mean (LSB) | Seeds within 0.5 LSB | Seeds within 0.25 LSB |
+|---|---|---|---|---|
+| Absolute DNL, worst code | 0.344 | 0.166 | 100.00% | 94.35% |
+| Absolute INL, worst code | 0.496 | 0.222 | 100.00% | 70.70% |
 
 ![Worst DNL and INL over the seeds of the model](spread.png)
 
