@@ -124,8 +124,8 @@ wake bench).
 ![Wake at code 255, tt, extracted array](wake_tt.png)
 
 The plot comes from the wake bench of run S at tt, rerun with its waveforms written (`make plots`). The spike at
-about 2.1 us is the charge that the steering switches move as pd_a falls. It lasts a few nanoseconds and the
-wake row counts it.
+about 2.1 us comes as pd_a falls and the switches turn from dump to out. The wake row counts it, because it
+takes the last time that the output is outside 1 LSB.
 
 ## Power-down entry
 
