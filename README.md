@@ -209,14 +209,12 @@ cells, logic and flow come from a `signoff run signoff/mendac.toml` of 2026-12-2
 linearity sweep needs gmin stepping at every code in signoff's HSPICE compatibility
 (doc/notes/extracted_sweep.rst), and with the model bench it makes the longest part of CI.
 
-The last CI run, `.ci/run` on a clean clone of commit d4b1ee7 with an empty HOME, passed in 41 min 59 s on 8
-cores and 174 CPU-minutes, of which `make check` took 2516 s. `make spread` ran beside it for most of that time,
-with about 15 runs on the 8 cores, so the time is longer than CI takes alone. With nothing beside it, `signoff run
-signoff/mendac.toml` of the same benches took 25 min 53 s earlier that day, so CI alone should come near its
-30-minute aim, but CI alone was not timed. The run before it, of commit
-c72306e without the model, logic and flow benches, took 24 min 5 s. The CI run gave the same sign-off table as
-the Results above, SIGNOFF PASS for signoff/array.toml and for signoff/mendac.toml, with an empty
-`signoff/pending`.
+The last CI run, `.ci/run` on a clean clone of commit c7c2d1a with an empty HOME and nothing beside it, passed
+in 30 min 27 s on 8 cores and 177 CPU-minutes, of which `make check` took 1825 s, just over CI's 30-minute aim.
+The CI run before it, of commit d4b1ee7, took 41 min 59 s with `make spread` running beside it, and the one
+before the model, logic and flow benches (commit c72306e) took 24 min 5 s. Both runs of 2026-12-20 gave the same
+sign-off table, the one of the Results above, with SIGNOFF PASS for signoff/array.toml and for
+signoff/mendac.toml and an empty `signoff/pending`.
 
 ## Design notes
 
