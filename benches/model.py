@@ -14,14 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools.linearity import LinearityError, analyse  # noqa: E402
-from tools.model import CELLS, WEIGHTS, ModelError, read_table  # noqa: E402
+from tools.model import CELLS, CODES, WEIGHTS, ModelError, read_table, unit_sigma  # noqa: E402
 
 BENCH = ROOT / "benches" / "model"
 CORE = ROOT / "spice" / "mendac_core.spice"
 OSDI = ROOT / "build" / "model" / "mendac.osdi"
 VREF = 0.8
 FORCED = (0.2, 1.0)
-CODES = 256
 
 # gmin stepping factors, tried in turn where a point fails to converge. Every .dc point starts from scratch in
 # HSPICE compatibility, and which factor converges depends on the code and the mismatch draw.
@@ -172,12 +171,6 @@ def cell_parameters(onehot, forced):
     return parameters
 
 
-def unit_sigma(parameters):
-    """Spread of one unit, from the 15 unary cells of 16 units."""
-    unary = np.array([parameters[f"i_th{k}"] for k in range(1, 16)])
-    return np.std(unary, ddof=1) / np.mean(unary) * np.sqrt(WEIGHTS["th1"])
-
-
 def weight_errors(parameters):
     """Each cell's current in LSB of the full-scale fit, less its weight."""
     lsb = sum(parameters[f"i_{name}"] for name in CELLS) / sum(WEIGHTS.values())
@@ -258,7 +251,7 @@ def main():
         ("model_inl_lsb", np.max(np.abs(model.inl))),
         ("transistor_dnl_lsb", np.max(np.abs(transistors.dnl))),
         ("transistor_inl_lsb", np.max(np.abs(transistors.inl))),
-        ("unit_sigma_pct", unit_sigma(parameters) * 100),
+        ("unit_sigma_pct", unit_sigma([parameters]) * 100),
         ("ifs_ua", sweep[-1] * 1e6),
         ("lsb_na", transistors.lsb * 1e9),
     ] + cell_figures(parameters))

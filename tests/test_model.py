@@ -11,12 +11,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import (cell_parameters, probed_core, unit_sigma,  # noqa: E402
-                           weight_errors)
+from benches.model import cell_parameters, probed_core, weight_errors  # noqa: E402
 from tools.model import (CELLS, CODES, WEIGHTS, ModelError, draw_cells,  # noqa: E402
-                         lines_on, read_parameters, read_table, transfer)
+                         lines_on, read_parameters, read_table, transfer, unit_sigma)
 from tools.spread import rows, spread  # noqa: E402
-from tools.spread import unit_sigma as pooled_sigma  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 VREF = 0.8
@@ -163,8 +161,10 @@ def test_unit_sigma_scales_with_cell_size():
     parameters = {f"i_th{k}": 16.0 * (1 + (0.01 if k % 2 else -0.01)) for k in range(1, 16)}
     cells = np.array([parameters[f"i_th{k}"] for k in range(1, 16)])
     expected = np.std(cells, ddof=1) / np.mean(cells) * 4
-    assert unit_sigma(parameters) == pytest.approx(expected)
-    assert pooled_sigma([parameters]) == pytest.approx(expected)
+    assert unit_sigma([parameters]) == pytest.approx(expected)
+    # Two sets with the same relative spread about different means pool to that spread
+    scaled = {name: value * 1.05 for name, value in parameters.items()}
+    assert unit_sigma([parameters, scaled]) == pytest.approx(expected)
 
 
 def test_probed_core_puts_a_sense_source_on_the_spare():

@@ -52,6 +52,18 @@ def draw_cells(rng, unit_current, unit_sigma):
     return parameters
 
 
+def unit_sigma(measured):
+    """Pooled relative spread of one unit, from the unary cells of every parameter set, each about its set's mean."""
+    deviations = []
+    for parameters in measured:
+        unary = np.array([parameters[f"i_th{k}"] for k in range(1, 16)])
+        deviations.extend(unary / unary.mean() - 1.0)
+    deviations = np.array(deviations)
+    # Each set's mean takes one degree of freedom of its 15 cells
+    freedom = deviations.size - len(measured)
+    return float(np.sqrt(np.sum(deviations ** 2) / freedom) * np.sqrt(WEIGHTS["th1"]))
+
+
 def read_parameters(path):
     """Read 'name value' lines, as the model bench writes them."""
     parameters = {}

@@ -14,13 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools.linearity import analyse  # noqa: E402
-from tools.model import WEIGHTS, ModelError, draw_cells, read_parameters, transfer  # noqa: E402
+from tools.model import ModelError, draw_cells, read_parameters, transfer, unit_sigma  # noqa: E402
 
 CONFIG = "signoff/mendac.toml"
 RUNS = ROOT / "build" / "spread"
 SEED = 20261220
 UNIT_CURRENT = 200e-9
-UNITS_PER_UNARY = WEIGHTS["th1"]
 
 
 def measure(samples, folder, simulate=True):
@@ -48,18 +47,6 @@ def measure(samples, folder, simulate=True):
     if len(measured) < 3:
         raise ModelError(f"only {len(measured)} of {samples} samples took their cell currents")
     return measured, failures
-
-
-def unit_sigma(measured):
-    """Pooled relative spread of one unit, from every unary cell of every sample, each about its sample's mean."""
-    deviations = []
-    for parameters in measured:
-        unary = np.array([parameters[f"i_th{k}"] for k in range(1, 16)])
-        deviations.extend(unary / unary.mean() - 1.0)
-    deviations = np.array(deviations)
-    # Each sample's mean takes one degree of freedom of its 15 cells
-    freedom = deviations.size - len(measured)
-    return float(np.sqrt(np.sum(deviations ** 2) / freedom) * np.sqrt(UNITS_PER_UNARY))
 
 
 def spread(sigma, seeds, seed=SEED):
