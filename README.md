@@ -209,11 +209,11 @@ cells, logic and flow come from a `signoff run signoff/mendac.toml` of 2026-12-2
 linearity sweep needs gmin stepping at every code in signoff's HSPICE compatibility
 (doc/notes/extracted_sweep.rst), and with the model bench it makes the longest part of CI.
 
-The last CI run, `.ci/run` on a clean clone of commit c7c2d1a with an empty HOME and nothing beside it, passed
-in 30 min 27 s on 8 cores and 177 CPU-minutes, of which `make check` took 1825 s, just over CI's 30-minute aim.
-The CI run before it, of commit d4b1ee7, took 41 min 59 s with `make spread` running beside it, and the one
-before the model, logic and flow benches (commit c72306e) took 24 min 5 s. Both runs of 2026-12-20 gave the same
-sign-off table, the one of the Results above, with SIGNOFF PASS for signoff/array.toml and for
+The last CI run, `.ci/run` on a clean clone of commit c62ec52 with an empty HOME and nothing beside it, passed
+in 27 min 16 s on 8 cores and 158 CPU-minutes, of which `make check` took 1633 s. Of commit c7c2d1a, the same
+CI took 30 min 27 s. The CI run of commit d4b1ee7 took 41 min 59 s with `make spread` running beside it, and the
+one before the model, logic and flow benches (commit c72306e) took 24 min 5 s. The three runs of 2026-12-20 gave
+the same sign-off table, the one of the Results above, with SIGNOFF PASS for signoff/array.toml and for
 signoff/mendac.toml and an empty `signoff/pending`.
 
 ## Design notes
