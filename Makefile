@@ -1,8 +1,5 @@
 # mendac build, simulation and checks
 
-KICK_CYCLES   ?= 10
-SETTLE_CYCLES ?= 20
-
 NGSPICE   ?= ngspice
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
@@ -13,8 +10,7 @@ COSIM_LIB := $(COSIM_DIR)/mendac_ctrl_cosim.so
 GMID_DIR  := $(BUILD)/gmid
 
 LOGIC_SOURCES := logic/mendac_ctrl.sv logic/mendac_ctrl_cosim.sv
-COSIM_FLAGS   := --top-module mendac_ctrl_cosim \
-                 -GKICK_CYCLES=$(KICK_CYCLES) -GSETTLE_CYCLES=$(SETTLE_CYCLES)
+COSIM_FLAGS   := --top-module mendac_ctrl_cosim
 
 BENCHES   := function linearity fullscale rout wake powerdown supply settle biasload
 CONFIGS   := $(wildcard signoff/*.toml)
@@ -75,7 +71,10 @@ generated:
 	$(PYTHON) tools/function_bench.py
 
 # Run every bench once at typical and print its figures
-sim: cosim
+# signoff exits non-zero when a bench gives no value, and pipefail keeps that status through the filter.
+sim: SHELL := /bin/bash
+sim: .SHELLFLAGS := -o pipefail -c
+sim: all
 	@for bench in $(BENCHES); do \
 		echo "== $$bench"; \
 		$(SIGNOFF) sim signoff/mendac.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \

@@ -11,7 +11,7 @@
 
 * code 255, awake
 vcode code 0 255
-vpd ctl_pd 0 0
+ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
 
 .op

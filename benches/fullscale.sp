@@ -5,7 +5,7 @@
 .include include/static.inc
 
 vcode code 0 255
-vpd ctl_pd 0 0
+ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
 
 .op

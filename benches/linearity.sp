@@ -5,7 +5,7 @@
 .include include/static.inc
 
 vcode code 0 0
-vpd ctl_pd 0 0
+ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
 
 * Tighten the tolerances, because the default reltol leaves about 50 nA of error at full scale. KLU cuts

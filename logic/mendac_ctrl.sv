@@ -2,7 +2,7 @@
 
 module mendac_ctrl #(
     parameter int KICK_CYCLES   = 10,
-    parameter int SETTLE_CYCLES = 20
+    parameter int SETTLE_CYCLES = 24
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -11,7 +11,7 @@ module mendac_ctrl #(
     input  logic [7:0]  code,
     output logic [15:1] th,
     output logic [3:0]  b,
-    output logic        pd_a,
+    output logic        en_a,
     output logic        kick,
     output logic        ready
 );
@@ -63,7 +63,7 @@ module mendac_ctrl #(
     assign off = pd | ~rst_n;
 
     // Synchronise the wake
-    // The state register and pd_a form the second stage, so OFF is left on the
+    // The state register and en_a form the second stage, so OFF is left on the
     // second clock edge after the release.
     always_ff @(posedge clk or posedge off) begin
         if (off) begin
@@ -112,13 +112,13 @@ module mendac_ctrl #(
         if (off) begin
             state <= OFF;
             count <= '0;
-            pd_a  <= 1'b1;
+            en_a  <= 1'b0;
             kick  <= 1'b0;
             ready <= 1'b0;
         end else begin
             state <= state_next;
             count <= count_next;
-            pd_a  <= state_next == OFF;
+            en_a  <= state_next != OFF;
             kick  <= state_next == KICK;
             ready <= state_next == READY;
         end

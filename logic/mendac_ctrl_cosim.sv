@@ -1,17 +1,11 @@
 // mendac control logic for d_cosim
 
-module mendac_ctrl_cosim #(
-    parameter int KICK_CYCLES   = 10,
-    parameter int SETTLE_CYCLES = 20
-) (
+module mendac_ctrl_cosim (
     input  logic [11:0] din,
     output logic [21:0] dout
 );
 
-    mendac_ctrl #(
-        .KICK_CYCLES  (KICK_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
-    ) ctrl (
+    mendac_ctrl ctrl (
         .clk  (din[0]),
         .rst_n(din[1]),
         .pd   (din[2]),
@@ -19,7 +13,7 @@ module mendac_ctrl_cosim #(
         .code (din[11:4]),
         .th   (dout[14:0]),
         .b    (dout[18:15]),
-        .pd_a (dout[19]),
+        .en_a (dout[19]),
         .kick (dout[20]),
         .ready(dout[21])
     );

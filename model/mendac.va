@@ -2,15 +2,15 @@
 
 `include "disciplines.vams"
 
-// Share of a cell steered to out: high line, and pd_a low
+// Share of a cell steered to out: high line, and en_a high
 `define ON(line) (0.5 * (1.0 + tanh((V(line, vssa) - vline) / vswing)) * awake)
 
-module mendac(vdda, vssa, out, pd_a, th1, th2, th3, th4, th5, th6, th7, th8, th9, th10, th11, th12, th13,
+module mendac(vdda, vssa, out, en_a, th1, th2, th3, th4, th5, th6, th7, th8, th9, th10, th11, th12, th13,
               th14, th15, b0, b1, b2, b3);
 
     inout vdda, vssa, out;
-    input pd_a, th1, th2, th3, th4, th5, th6, th7, th8, th9, th10, th11, th12, th13, th14, th15, b0, b1, b2, b3;
-    electrical vdda, vssa, out, pd_a, th1, th2, th3, th4, th5, th6, th7, th8, th9, th10, th11, th12, th13,
+    input en_a, th1, th2, th3, th4, th5, th6, th7, th8, th9, th10, th11, th12, th13, th14, th15, b0, b1, b2, b3;
+    electrical vdda, vssa, out, en_a, th1, th2, th3, th4, th5, th6, th7, th8, th9, th10, th11, th12, th13,
                th14, th15, b0, b1, b2, b3;
 
     // cell currents at out = vref
@@ -47,7 +47,7 @@ module mendac(vdda, vssa, out, pd_a, th1, th2, th3, th4, th5, th6, th7, th8, th9
     real awake, ifull, ion, ioff;
 
     analog begin
-        awake = 0.5 * (1.0 - tanh((V(pd_a, vssa) - vline) / vswing));
+        awake = 0.5 * (1.0 + tanh((V(en_a, vssa) - vline) / vswing));
 
         ifull = i_th1 + i_th2 + i_th3 + i_th4 + i_th5 + i_th6 + i_th7 + i_th8 + i_th9 + i_th10 + i_th11 + i_th12
                 + i_th13 + i_th14 + i_th15 + i_b3 + i_b2 + i_b1 + i_b0;

@@ -1,12 +1,25 @@
 * mendac bias
-.subckt mendac_bias vdda vssa iref pd_a kick vbp vbc
+.subckt mendac_bias vdda vssa iref en_a kick vbp vbc
 
-* control inverters
-* 0.35 um PMOS, to keep their leakage at ff_hot under 1 nA
-xipd_n pdb pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xipd_p pdb pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xikk_n kickb kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xikk_p kickb kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* enable input and its keeper
+* en_a comes from the logic on vddd. While it sits below the inverter's threshold the keeper holds it at
+* vssa, so a logic supply that is absent or still ramping leaves the core powered down. The logic's buffer
+* overdrives the keeper's few uA when it raises en_a, and the keeper turns off, so neither state draws current.
+* The first inverter drives the dummies' channels, so it is wider than the rest.
+xien_n pd_i en_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xien_p pd_i en_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkeep en_a pd_i vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xipd_n en_i pd_i vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xipd_p en_i pd_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* kick gated by the enable
+* A floating kick with the logic supply absent draws no current here and can't connect the kick diodes.
+xkkna kickb kick nkk vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkknb nkk en_i vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkkpa kickb kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkkpb kickb en_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkki_n kick_i kickb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkki_p kick_i kickb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * reference diode, the 1 uA node
 * W/L 1 puts VGS near 0.62 V at 1 uA, so iref stays within 0.5% of 1.00 uA; 256 um2 for a 0.37% ratio sigma
@@ -18,14 +31,14 @@ xmnr dref iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32
 * x8 leg into the vbp stack, opened at its drain in power-down
 xmn8 n8 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=8 mult=8
 xmc8 n8c iref n8 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=8 mult=8
-xsw8 vbp pdb n8c vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw8 vbp en_i n8c vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * charge-cancelling dummy of the switched legs
 * At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while this
-* channel forms as pd_a falls. Its area, 0.31 of the legs' area, was set in a transient of this block alone, and
+* channel forms as pd_i falls. Its area, 0.31 of the legs' area, was set in a transient of this block alone, and
 * the wake bench at four corners showed no gain from a further dummy for the lvt cascodes.
-xdmx pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
-xdmy pd_a iref pd_a vssa sky130_fd_pr__nfet_01v8 w=13.3 l=16 ad=3.86 as=3.86 pd=27.2 ps=27.2
+xdmx pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
+xdmy pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * vbp stack, 40 units and their cascodes
 xmpa na vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
@@ -40,43 +53,43 @@ xmpc vbc vbc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 p
 * kick reference, 1 uA, so that the kick sinks hang from a node of their own
 xmnk nk0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xmck nk1 iref nk0 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xswk nkp pdb nk1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswk nkp en_i nk1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpkr nkp nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpkm nks nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnkd nks nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkp nkp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclks nks pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclkp nkp en_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclks nks pd_i vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbp kick: 5.5 x 40 units at the unit's W/L, switched in at gate and drain
 * The half unit makes up for the simple diode, which runs at a lower density than the cascoded stack.
 xmpka kd kd vdda vdda sky130_fd_pr__pfet_01v8 w=0.89 l=8 ad=0.26 as=0.26 pd=2.36 ps=2.36 m=220 mult=220
-xtkpn kd kick vbp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtkpn kd kick_i vbp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtkpp kd kickb vbp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak clamp, so it never fights the gate before kd is cut from vbp
-xclkd kd kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclkd kd kick_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 37 sinks, set in the wake bench at the four corners, leave -6 LSB (ss_cold) to +19 LSB (ss_hot) at the kick end
 xmnks nkv nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37 mult=37
-xswkv vbp kick nkv vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswkv vbp kick_i nkv vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbc kick: 5 x the vbc diode
 xmpkc kc kc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
-xtkcn kc kick vbc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtkcn kc kick_i vbc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtkcp kc kickb vbc vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkc kc kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclkc kc kick_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnkc nkc nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
-xswkc vbc kick nkc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswkc vbc kick_i nkc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
 * vbc's clamp waits for the delay below, while a wake releases both lines at once
-xclbp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclbp vbp en_i vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclbc vbc vbcg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbc release delay for the power-down entry
 * vbc, with a fifth of vbp's load, would reach vdda first and cut the cascodes while the sources still conduct,
 * which pumps the unit mid nodes above vdda. A mirror of the reference discharges about 100 fF from vdda, so
-* vbc's clamp and leg follow pd_a 1 to 3 us late, long after vbp is clamped. A wake resets the node at once.
-xdlp ndl pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdls ndl pd_a ndm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vbc's clamp and leg follow pd_i 1 to 3 us late, long after vbp is clamped. A wake resets the node at once.
+xdlp ndl pd_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdls ndl pd_i ndm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdln ndm iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdl ndl vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 

@@ -54,12 +54,12 @@ def run_model(folder, osdi, parameters, body, vectors):
         f".model mendac_model mendac {values}",
         "vdda vdda 0 1.8",
         "vout out 0 {vout}".replace("{vout}", str(parameters["vref"])),
-        "vpd pd_a 0 0",
+        "ven en_a 0 1.8",
         "vcode code 0 0",
         "vsel sel 0 0",
         "vmode mode 0 0",
         *drive,
-        "ndut vdda 0 out pd_a " + " ".join(LINE_PORTS) + " mendac_model",
+        "ndut vdda 0 out en_a " + " ".join(LINE_PORTS) + " mendac_model",
         ".control",
         f"pre_osdi {osdi}",
         "set wr_singlescale",
@@ -105,7 +105,7 @@ def test_model_output_conductance_and_power_down(osdi, tmp_path):
     assert current == pytest.approx(expected, rel=1e-7)
 
     parameters_down = dict(parameters)
-    body = "alter vcode dc = 255\nalter vpd dc = 1.8\nop"
+    body = "alter vcode dc = 255\nalter ven dc = 0\nop"
     down = run_model(tmp_path, osdi, parameters_down, body, ["i(vout)"])[0, 1]
     assert down == pytest.approx(parameters["izero"], abs=1e-15)
 

@@ -11,6 +11,21 @@ CODE_STEP_NS = 500
 POWER_DOWN_LOAD_NS = 18450
 EDGE_NS = 1
 
+# The first wake comes after 50 us of power-down with the clock stopped, and every later event moves with it.
+# The shift is a whole number of clock periods, so the sine clock keeps its phase at every event.
+CLOCK_STOP_NS = 1075
+SHIFT_NS = 51000
+
+
+def at(time_ns):
+    """Time of an event after the first wake, in ns."""
+    return time_ns + SHIFT_NS
+
+
+def us(time_ns):
+    """A time in ns written in us, for the deck."""
+    return f"{time_ns / 1000:g}u"
+
 
 def wrap(name, nodes, points, width=110):
     """A PWL source split over continuation lines."""
@@ -30,8 +45,8 @@ def level(bit):
 
 def code_schedule():
     """(time in ns, code) pairs: each code is set mid-cycle and loaded by a one-cycle strobe."""
-    changes = [(CODE_START_NS + CODE_STEP_NS * index, code) for index, code in enumerate(CODES)]
-    return changes + [(POWER_DOWN_LOAD_NS, POWER_DOWN_CODE)]
+    changes = [(at(CODE_START_NS + CODE_STEP_NS * index), code) for index, code in enumerate(CODES)]
+    return changes + [(at(POWER_DOWN_LOAD_NS), POWER_DOWN_CODE)]
 
 
 def bit_source(bit, schedule):
@@ -53,7 +68,7 @@ def load_source(schedule):
 
 def deck():
     schedule = code_schedule()
-    measures = [f"meas tran i_code{code} find i(vsense) at={CODE_START_NS + CODE_STEP_NS * index + 450}n"
+    measures = [f"meas tran i_code{code} find i(vsense) at={at(CODE_START_NS + CODE_STEP_NS * index + 450)}n"
                 for index, code in enumerate(CODES)]
     checks = [f"let miss_code{code} = abs(i_code{code} - {code}*lsb) gt (lsb + 0.03*{code}*lsb)" for code in CODES]
     sums = [f"let errors = errors + miss_code{code}" for code in CODES]
@@ -67,8 +82,10 @@ def deck():
 .include include/load.inc
 .include include/cosim.inc
 
-* 10 MHz sine clock, stopped at a trough from 13.575 us to 16.975 us
-vclkrun clkrun 0 PWL(0 {{vddd}} 13575n {{vddd}} 13576n 0 16975n 0 16976n {{vddd}})
+* 10 MHz sine clock, stopped at a trough for the power-down before the first wake, from {CLOCK_STOP_NS / 1000:g} us to
+* {at(475) / 1000:g} us, and again from {at(13575) / 1000:g} us to {at(16975) / 1000:g} us
+vclkrun clkrun 0 PWL(0 {{vddd}} {CLOCK_STOP_NS}n {{vddd}} {CLOCK_STOP_NS + 1}n 0 {at(475)}n 0 {at(476)}n {{vddd}}
++ {at(13575)}n {{vddd}} {at(13576)}n 0 {at(16975)}n 0 {at(16976)}n {{vddd}})
 bclk clks 0 v=v(clkrun) > {{vddd/2}} ? {{vddd/2}}*(1 + sin(2*pi*10e6*time)) : 0
 
 * reset
@@ -78,14 +95,15 @@ vrst rsts 0 PWL(0 0 300n 0 301n {{vddd}})
 {bits}
 {load_source(schedule)}
 
-* power-down: wake at 1 us, down with the clock stopped at 14 us, a wake cut short during its kick at
-* 17.45 us and 18.05 us, and a second wake into the code loaded in power-down at 19.05 us
-vpd pds 0 PWL(0 {{vddd}} 1u {{vddd}} 1.001u 0 14u 0 14.001u {{vddd}} 17.45u {{vddd}} 17.451u 0
-+ 18.05u 0 18.051u {{vddd}} 19.05u {{vddd}} 19.051u 0)
+* power-down: wake at {us(at(1000))} after a settled power-down, down with the clock stopped at {us(at(14000))}, a wake
+* cut short during its kick at {us(at(17450))} and {us(at(18050))}, and a second wake into the code loaded in
+* power-down at {us(at(19050))}
+vpd pds 0 PWL(0 {{vddd}} {at(1000)}n {{vddd}} {at(1001)}n 0 {at(14000)}n 0 {at(14001)}n {{vddd}} {at(17450)}n {{vddd}}
++ {at(17451)}n 0 {at(18050)}n 0 {at(18051)}n {{vddd}} {at(19050)}n {{vddd}} {at(19051)}n 0)
 
 .control
 option klu method=gear
-tran 20n 24.5u
+tran 20n {us(at(24500))}
 let lsb = 200n
 meas tran vddd_level find v(supd) at=1u
 let half = vddd_level/2
@@ -94,7 +112,7 @@ let half = vddd_level/2
 meas tran t_pd_fall1 when v(pd)={{vddd/2}} fall=1
 meas tran t_ready1 when v(ready)={{vddd/2}} rise=1
 meas tran i_ready1 find i(vsense) at=t_ready1
-meas tran i_wake1 avg i(vsense) from=5.8u to=6u
+meas tran i_wake1 avg i(vsense) from={us(at(5800))} to={us(at(6000))}
 let t_ready1_us = (t_ready1 - t_pd_fall1)*1e6
 let error_ready1_lsb = (i_ready1 - i_wake1)/lsb
 let miss_ready1_time = t_ready1_us gt 5
@@ -105,22 +123,22 @@ let miss_ready1_value = abs(error_ready1_lsb) gt 1
 {chr(10).join(checks)}
 
 * power-down with the clock stopped
-meas tran pd_a_stopped find v(pd_a) at=14.1u
-meas tran idd_pd avg i(vsupa) from=16u to=16.9u
+meas tran en_a_stopped find v(en_a) at={us(at(14100))}
+meas tran idd_pd avg i(vsupa) from={us(at(16000))} to={us(at(16900))}
 let ipd_ua = -idd_pd*1e6
 let miss_pd_current = ipd_ua gt 1
-let miss_pd_async = pd_a_stopped lt half
+let miss_pd_async = en_a_stopped gt half
 
 * power-down during the kick
-meas tran kick_before find v(kick) at=18u
-meas tran kick_after find v(kick) at=18.1u
-meas tran pd_a_after find v(pd_a) at=18.1u
-let miss_kick_abort = (kick_before lt half) + (kick_after gt half) + (pd_a_after lt half) gt 0
+meas tran kick_before find v(kick) at={us(at(18000))}
+meas tran kick_after find v(kick) at={us(at(18100))}
+meas tran en_a_after find v(en_a) at={us(at(18100))}
+let miss_kick_abort = (kick_before lt half) + (kick_after gt half) + (en_a_after gt half) gt 0
 
 * second wake into the code loaded in power-down
 meas tran t_pd_fall2 when v(pd)={{vddd/2}} fall=3
 meas tran t_ready2 when v(ready)={{vddd/2}} rise=2
-meas tran i_wake2 avg i(vsense) from=24.2u to=24.5u
+meas tran i_wake2 avg i(vsense) from={us(at(24200))} to={us(at(24500))}
 let t_ready2_us = (t_ready2 - t_pd_fall2)*1e6
 let miss_ready2_time = t_ready2_us gt 5
 let miss_wake2_code = abs(i_wake2 - {POWER_DOWN_CODE}*lsb) gt (lsb + 0.03*{POWER_DOWN_CODE}*lsb)
@@ -130,7 +148,7 @@ let errors = miss_ready1_time + miss_ready1_value + miss_pd_current + miss_pd_as
 let errors = errors + miss_ready2_time + miss_wake2_code
 {chr(10).join(sums)}
 
-print t_ready1_us error_ready1_lsb ipd_ua pd_a_stopped kick_before kick_after pd_a_after t_ready2_us
+print t_ready1_us error_ready1_lsb ipd_ua en_a_stopped kick_before kick_after en_a_after t_ready2_us
 {chr(10).join(currents)}
 let wake2_ua = i_wake2*1e6
 print {names} wake2_ua

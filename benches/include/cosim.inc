@@ -3,7 +3,7 @@
 .include logic.inc
 
 xlogic vddd 0 clk rst_n pd load code7 code6 code5 code4 code3 code2 code1 code0
-+ th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3 pd_a kick ready mendac_logic
++ th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3 en_a kick ready mendac_logic
 
 * pin source resistance and load
 * Every pin but the clock has 1 kOhm of source resistance and 50 fF of pin load, which gives each edge a

@@ -13,8 +13,8 @@ module mendac_ctrl_reset_tb;
     localparam int END        = 6030;
     localparam int SHOWN      = 20;
 
-    // Outputs in reset: th, b, pd_a, kick, ready
-    localparam logic [WIDTH-1:0] RESET_VALUE = {15'b0, 4'b0, 1'b1, 1'b0, 1'b0};
+    // Outputs in reset: th, b, en_a, kick, ready
+    localparam logic [WIDTH-1:0] RESET_VALUE = {15'b0, 4'b0, 1'b0, 1'b0, 1'b0};
 
     // Inputs stay unknown until a step below sets them
     // The stopped clock is never driven, so its scenarios see no clock edge at all.
@@ -37,7 +37,7 @@ module mendac_ctrl_reset_tb;
     for (index = 0; index < SCENARIOS; index++) begin : scenario
         wire [15:1] th;
         wire [3:0]  b;
-        wire        pd_a;
+        wire        en_a;
         wire        kick;
         wire        ready;
 
@@ -49,12 +49,12 @@ module mendac_ctrl_reset_tb;
             .code (code),
             .th   (th),
             .b    (b),
-            .pd_a (pd_a),
+            .en_a (en_a),
             .kick (kick),
             .ready(ready)
         );
 
-        assign outputs[index*WIDTH +: WIDTH] = {th, b, pd_a, kick, ready};
+        assign outputs[index*WIDTH +: WIDTH] = {th, b, en_a, kick, ready};
     end
 
     function automatic string scenario_name(int k);

@@ -4,7 +4,7 @@
 
 module mendac_ctrl_tb #(
     parameter int KICK_CYCLES   = 10,
-    parameter int SETTLE_CYCLES = 20,
+    parameter int SETTLE_CYCLES = 24,
     parameter int RANDOM_CYCLES = 5000,
     parameter int SEED          = 20261
 );
@@ -32,7 +32,7 @@ module mendac_ctrl_tb #(
     logic [7:0]  code;
     wire  [15:1] th;
     wire  [3:0]  b;
-    wire         pd_a;
+    wire         en_a;
     wire         kick;
     wire         ready;
 
@@ -42,10 +42,7 @@ module mendac_ctrl_tb #(
     string       case_name = "start";
     integer      seed = SEED;
 
-    mendac_ctrl #(
-        .KICK_CYCLES  (KICK_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
-    ) dut (
+    mendac_ctrl dut (
         .clk  (clk),
         .rst_n(rst_n),
         .pd   (pd),
@@ -53,7 +50,7 @@ module mendac_ctrl_tb #(
         .code (code),
         .th   (th),
         .b    (b),
-        .pd_a (pd_a),
+        .en_a (en_a),
         .kick (kick),
         .ready(ready)
     );
@@ -132,7 +129,7 @@ module mendac_ctrl_tb #(
         expected_th = (16'd1 << model_code[7:4]) - 16'd1;
         compare_signal(point, "th", {1'b0, th}, expected_th);
         compare_signal(point, "b", {12'b0, b}, {12'b0, model_code[3:0]});
-        compare_signal(point, "pd_a", {15'b0, pd_a}, {15'b0, state == OFF});
+        compare_signal(point, "en_a", {15'b0, en_a}, {15'b0, state != OFF});
         compare_signal(point, "kick", {15'b0, kick}, {15'b0, state == KICK});
         compare_signal(point, "ready", {15'b0, ready}, {15'b0, state == READY});
     endtask
@@ -322,7 +319,7 @@ module mendac_ctrl_tb #(
         edges_before = clock_edges;
         set_pd(1'b1, HALF);
         #1;
-        if (pd_a !== 1'b1 || ready !== 1'b0) case_error("outputs not OFF after pd with the clock stopped");
+        if (en_a !== 1'b0 || ready !== 1'b0) case_error("outputs not OFF after pd with the clock stopped");
         next_slot();
         write_code(8'hD2);
         cycles(2);
@@ -455,6 +452,12 @@ module mendac_ctrl_tb #(
         $timeformat(-9, 0, " ns", 0);
         if (KICK_CYCLES < 1 || SETTLE_CYCLES < 1) begin
             $fatal(1, "KICK_CYCLES and SETTLE_CYCLES must be at least 1");
+        end
+
+        // Check the model against the counts that the design carries
+        if (dut.KICK_CYCLES != KICK_CYCLES || dut.SETTLE_CYCLES != SETTLE_CYCLES) begin
+            $fatal(1, "the design counts %0d and %0d cycles, the model %0d and %0d",
+                   dut.KICK_CYCLES, dut.SETTLE_CYCLES, KICK_CYCLES, SETTLE_CYCLES);
         end
         $display("parameters: KICK_CYCLES = %0d, SETTLE_CYCLES = %0d", KICK_CYCLES, SETTLE_CYCLES);
 

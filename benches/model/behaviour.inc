@@ -3,12 +3,12 @@
 vsupa vdda 0 {vdd}
 vsupd vddd 0 {vddd}
 
-ndut vdda 0 out pd_a th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3 mendac_model
+ndut vdda 0 out en_a th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3 mendac_model
 
 vcode code 0 0
 vsel sel 0 0
 vmode mode 0 0
-vpd ctl_pd 0 0
+ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
 
 vforce force 0 {vref}
