@@ -35,8 +35,8 @@ xsw8 vbp en_i n8c vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * charge-cancelling dummy of the switched legs
 * At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while this
-* channel forms as pd_i falls. Its area, 0.31 of the legs' area, was set in a transient of this block alone, and
-* the wake bench at four corners showed no gain from a further dummy for the lvt cascodes.
+* channel forms as pd_i falls. xdmy's width was set in the wake bench after a settled power-down, where the
+* worst wake over the four corners is 3.49, 2.82, 2.43 and 3.27 us at 13.3, 14.5, 15 and 16 um.
 xdmx pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
 xdmy pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
