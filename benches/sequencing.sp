@@ -50,8 +50,8 @@ meas tran en_ramp_max_v max v(en_a) from=12u to=25u
 meas tran kick_ramp_max_v max v(kick) from=12u to=25u
 meas tran i_ramp_peak min i(vsupa) from=12u to=25u
 meas tran i_ramp_settled avg i(vsupa) from=20u to=25u
-let iddd_ramp_peak_ua = -i_ramp_peak*1e6
-let iddd_ramp_settled_na = -i_ramp_settled*1e9
+let idda_logic_ramp_peak_ua = -i_ramp_peak*1e6
+let idda_logic_ramp_settled_na = -i_ramp_settled*1e9
 
 * first wake, and the output current before the logic domain is switched off
 meas tran t_ready1 when v(ready)=0.9 rise=1 td=25u
@@ -77,7 +77,7 @@ let t_ready_us = (t_ready - t_release)*1e6
 let ifinal_ua = ifinal*1e6
 
 print ipd_noddd_na ipd_noddd_down_na ipd_noddd_awake_na en_noddd_max_v en_gated_max_v
-print en_ramp_max_v kick_ramp_max_v iddd_ramp_peak_ua iddd_ramp_settled_na t_ready1_us iawake_ua
+print en_ramp_max_v kick_ramp_max_v idda_logic_ramp_peak_ua idda_logic_ramp_settled_na t_ready1_us iawake_ua
 print idda_ramp_peak_ua idda_ramp_settled_na t_wake_us t_ready_us error_ready_lsb ifinal_ua
 .endc
 .end

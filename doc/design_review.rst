@@ -184,3 +184,131 @@ array. Its rows are kept here.
        cell in every row and column, the unit counts and the mirrored binary pairs.
      - ``tests/test_placement.py``; ``make layout``; the planted fault ``array_serpentine_rows`` in
        ``signoff/array.toml``.
+
+The signed-off design was then read again as at a design review, tried as a new user and as a PPG chip would use
+it, and the amended plan (fail-safe control, settled wake, drawn macro, sweep, noise) was reviewed by one
+reviewer who had no part in it. Rows R19 to R27 keep both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Wake at code 255 after 300 us of power-down with the clock stopped. The bench's 2 us power-down left the
+       1 uA node 1.6 mV low, which hid a charge error: at ff_hot ready rose with the output 1.39 LSB off.
+     - medium
+     - The charge-cancelling dummy was resized from a settled power-down, to the width with the best worst
+       corner, and SETTLE_CYCLES went from 20 to 24 (``doc/notes/settled_wake.rst``).
+     - Wake and function benches start their first wake after 50 us of power-down with the clock stopped.
+       Own row wake_ready_error (within +-1 LSB when ready rises, every corner).
+   * - R20
+     - vddd at 0 V with vdda up: the active-high pd_a from a buffer on vddd reads 0 V, and vdda draws
+       64.4 uA.
+     - medium
+     - Fail-safe enable en_a with a keeper on the vdda side, kick gated by the enable, switches that steer to
+       dump while en_a is low (``doc/notes/logic_supply_absent.rst``).
+     - Sequencing bench at every corner, own row pd_no_logic_supply (at most 200 nA with vddd at 0 V, pd high
+       and with the logic awake).
+   * - R21
+     - The README's ``make sim`` on a fresh clone built only the logic, every bench reported a missing GDS, and
+       make exited 0 because the loop kept grep's status.
+     - medium
+     - ``make sim`` depends on ``all`` and runs its loop with pipefail, so a bench that gives no value fails
+       it.
+     - The README's two commands, run on a fresh clone before every stop (README, Running it).
+   * - R22
+     - Linearity and model sweeps solved every code from scratch by gmin stepping, 111 to 525 s a linearity
+       sample and 673 to 765 s a model sample in CI, and one model seed failed to converge.
+     - medium
+     - See ``doc/notes/sweep_convergence.rst``.
+     - See ``doc/notes/sweep_convergence.rst``.
+   * - R23
+     - A transient that steps the code costs about 4 s a code, 18 minutes a sample.
+     - high
+     - See R22.
+     - See R22.
+   * - R24
+     - Wake at ff_hot after 50 us of power-down: the 1 uA node jumps +3.5 mV at release and recovers with tau
+       near 1.2 us, so the tail to 1 LSB takes 2 us, not 1 us. Drawing the vbc leg as four full units would
+       slow it further, and as 1 uA units would leave the sources out of saturation at ss_hot.
+     - medium
+     - Only the reference diode and the x8 leg become matched units when the bias block is drawn; the vbc leg
+       and the kick reference keep their sizes. The repair of R19 leaves a worst wake of 2.43 us.
+     - Wake bench at every corner, which prints the node's step and time constant (iref_step_mv,
+       iref_tau_us, iref_1us_mv, iref_3us_mv); own row wake_ready_error.
+   * - R25
+     - The 40-unit PMOS stack drawn from the array's unit cell has 40 inner nodes, while its netlist is one
+       pair with m = 40, so LVS of the drawn bias block would fail.
+     - medium
+     - The stack's netlist becomes 40 unit instances when the bias block is drawn.
+     - Not built yet: the bias block is still a schematic.
+   * - R26
+     - Supply rejection (0.16 LSB over the supply range) and noise (1.7 to 2.2 nA rms from 0.1 to 10 Hz at tt)
+       miss the plan's budgets, and the plan named no change.
+     - medium
+     - Each bench is to print the dominant paths before the design changes.
+     - Not built yet: the noise and supply rejection benches come with the assembled core.
+   * - R27
+     - vddd up before vdda with pd low: the logic reaches READY before vdda is up, and vdda gets no kick.
+     - low
+     - A rule for the user: hold pd high until both supplies are in range.
+     - The datasheet states the rule; the sequencing bench ramps vdda with pd high and then wakes.
+
+The fail-safe control and the settled wake changed the interface between the logic and the core, so the changed
+plan was reviewed before the design work by one reviewer who had no part in it. The reviewer worked the cases by
+hand and with short schematic simulations of the change. Its rows follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - ready rises (11 + KICK_CYCLES + SETTLE_CYCLES) clock periods plus the time to the first edge after pd
+       falls, up to one period. SETTLE_CYCLES of 38 would put ready at 5.0 us when pd falls just after an edge,
+       and the wake bench, whose edge comes 4 ns after the release, can't see it.
+     - medium
+     - SETTLE_CYCLES is 24, so ready rises 3.5 to 3.6 us after pd falls. The bench keeps the release just
+       before an edge, which gives the earliest ready and so the largest error when it rises.
+     - Wake bench (rows wake and wake_ready_error); the logic bench checks its model against the counts that
+       mendac_ctrl carries.
+   * - R29
+     - Dummies grown until the step at one corner is zero make another worse: +7% of dummy area nulls ff_hot
+       but leaves ss_hot at -1.71 LSB 3.0 us after en_a rises.
+     - medium
+     - The dummy's width minimises the worst wake over the four corners (``doc/notes/settled_wake.rst``).
+     - Wake bench at every corner (rows wake and wake_ready_error).
+   * - R30
+     - The plan's wake budget does not follow from its own figures: 19.6 LSB decaying with tau 1.2 us needs
+       3.6 us, not 2 us, to reach 1 LSB.
+     - low
+     - The tail was cut at its source (R29). The worst wake is 2.43 us, and ready waits until 3.5 us.
+     - Wake bench (row wake).
+   * - R31
+     - The interface change reaches the benches and the model: every static deck held the old power-down
+       line at 0 V for an awake core, which with en_a means powered down, and the function bench, the logic
+       benches and the model port tested the old polarity.
+     - low
+     - Every static deck and the model bench hold en_a at vddd, the function bench checks en_a low, the logic
+       benches expect en_a low in reset and high outside OFF, the model's port is en_a, and the biasload bench
+       keeps en_a high while it raises kick.
+     - Every bench of ``signoff/mendac.toml`` at every corner; ``tests/test_model.py`` (the model gives its
+       zero current with en_a low).
+   * - R32
+     - With the d_cosim logic, en_a's buffer input is a hard 0 during a vddd ramp, so the sequencing bench
+       shows the keeper only by construction. A real flop may power up high, and the keeper holds en_a only up
+       to vddd of 0.90 V (ff_hot) against a buffer whose input follows vddd.
+     - low
+     - The power-up bench drives en_a and kick from the kit's own reset flop (sky130_fd_sc_hd__dfrtp_1) at
+       transistor level, held clear by pd, and every code line high, while vddd ramps. The flop's output stays
+       under 0.37 V and en_a under 0.4 mV.
+     - Power-up bench at every corner, own row pd_logic_powerup (output at most 0.1 LSB during the ramp).

@@ -13,7 +13,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-VECTORS = ["i(vsense)", "v(pd)", "v(kick)", "v(ready)"]
+VECTORS = ["i(vsense)", "v(pd)", "v(en_a)", "v(kick)", "v(ready)"]
+BEFORE = 1e-6
+FINAL_WINDOW = 0.5e-6
 
 
 def rerun(run, work):
@@ -49,13 +51,16 @@ def main():
     args.work.mkdir(parents=True, exist_ok=True)
     shutil.copy(args.spiceinit, args.work / ".spiceinit")
     table = rerun(args.run.resolve(), args.work)
-    time, current, pd, kick, ready = table.T
-    time_us = time * 1e6
-    final = current[time > 9.5e-6].mean()
+    time, current, pd, enable, kick, ready = table.T
+    final = current[time > time[-1] - FINAL_WINDOW].mean()
     lsb = final / 255
+    release = time[np.argmax(pd < pd.max() / 2)]
+    print(f"plot_wake: final {final * 1e6:.2f} uA, pd released at {release * 1e6:.2f} us")
 
-    release = time_us[np.argmax(pd < pd.max() / 2)]
-    print(f"plot_wake: final {final * 1e6:.2f} uA, pd released at {release:.2f} us")
+    # Show the wake from shortly before the release, on a time axis that starts at the release
+    shown = time >= release - BEFORE
+    time_us = (time[shown] - release) * 1e6
+    current, pd, enable, kick, ready = (trace[shown] for trace in (current, pd, enable, kick, ready))
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True,
                                                  gridspec_kw={"height_ratios": [2, 2, 1]})
@@ -69,11 +74,11 @@ def main():
     middle.set_ylabel("error (LSB)")
     middle.legend(loc="upper right", fontsize=8)
 
-    for offset, (name, level) in enumerate((("pd", pd), ("kick", kick), ("ready", ready))):
+    for offset, (name, level) in enumerate((("pd", pd), ("en_a", enable), ("kick", kick), ("ready", ready))):
         bottom.plot(time_us, level / level.max() * 0.8 + offset, linewidth=0.8)
         bottom.text(time_us[-1] + 0.1, offset + 0.3, name, fontsize=8)
     bottom.set_yticks([])
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("time after pd falls (us)")
     bottom.set_xlim(time_us[0], time_us[-1])
     if args.title:
         top.set_title(args.title, fontsize=9)
