@@ -14,9 +14,10 @@ vcode code 0 255
 vpd ctl_pd 0 0
 vkick ctl_kick 0 0
 
-.op
+* solve the point once, in .control alone
+* A .op card in batch mode would be solved again by run and would print every device's parameters.
 .control
-run
+op
 let ifs_ua = i(vsense)*1e6
 print ifs_ua
 .endc
