@@ -22,17 +22,26 @@ OSDI = ROOT / "build" / "model" / "mendac.osdi"
 VREF = 0.8
 FORCED = (0.2, 1.0)
 
-# gmin stepping factors, tried in turn where a point fails to converge. Every .dc point starts from scratch in
-# HSPICE compatibility, and which factor converges depends on the code and the mismatch draw.
+# gmin stepping factors, tried in turn where a point fails to converge. Each sweep continues every point from the
+# one before, and only its first point and a point whose continuation fails are stepped from scratch, where
+# which factor converges depends on the code and the mismatch draw.
 GMIN_FACTORS = (1000, 100, 10)
 
-# ngspice runs as signoff runs it, in HSPICE compatibility for the kit's models
-SPICEINIT = """set num_threads=1
+# Newton iterations that a point of a sweep may take from the point before, as in linearity.sp
+STEP_ITERATIONS = 400
+
+# ngspice runs as signoff runs it, in HSPICE compatibility for the kit's models, with the project on its source path
+SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{ROOT}' )
 """
+
+# Clear the compatibility flags once the netlist is read, because in HSPICE compatibility a .dc sweep solves
+# every point from scratch (doc/notes/sweep_convergence.rst)
+CONTINUATION = "unset ngbehavior\nsource benches/include/compatibility.cmd\n"
 
 
 def log(message):
@@ -64,7 +73,8 @@ def run_deck(folder, name, body):
 
 
 def transistor_deck(header, netlist, gminfactor, control):
-    """The transistor bench with one control section, solving every point by gmin stepping in steps of gminfactor."""
+    """The transistor bench with one control section, whose sweeps go to gmin stepping in steps of gminfactor
+    where a point must be solved from scratch."""
     return (f"* mendac model bench, transistors\n"
             f".include {header}\n"
             f".include {netlist}\n"
@@ -73,13 +83,13 @@ def transistor_deck(header, netlist, gminfactor, control):
             f".include {ROOT}/benches/include/load.inc\n"
             f".include {BENCH}/drive.inc\n"
             f".include {BENCH}/transistors.inc\n"
-            f".options reltol=1e-5 abstol=1e-13 klu noopiter gminfactor={gminfactor}\n"
+            f".options reltol=1e-5 abstol=1e-13 klu noopiter gminfactor={gminfactor} itl2={STEP_ITERATIONS}\n"
             f"{control}"
             f".end\n")
 
 
 def sweep_control(start, table):
-    return (".control\nset wr_singlescale\nset wr_vecnames\n"
+    return (f".control\nset wr_singlescale\nset wr_vecnames\n{CONTINUATION}"
             f"alter rforce = 1e14\ndc vcode {start} {CODES - 1} 1\nwrdata {table} i(vsense)\n.endc\n")
 
 

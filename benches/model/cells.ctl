@@ -4,6 +4,10 @@
 set wr_singlescale
 set wr_vecnames
 
+* continue every point from the one before, as in linearity.sp
+unset ngbehavior
+source benches/include/compatibility.cmd
+
 * take the cell currents, one line at a time, at out = vref
 alter rforce = 1e-3
 alter vmode dc = 1
