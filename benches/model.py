@@ -22,9 +22,9 @@ OSDI = ROOT / "build" / "model" / "mendac.osdi"
 VREF = 0.8
 FORCED = (0.2, 1.0)
 
-# gmin stepping factors, tried in turn where a point fails to converge. Each sweep continues every point from the
-# one before, and only its first point and a point whose continuation fails are stepped from scratch, where
-# which factor converges depends on the code and the mismatch draw.
+# gmin stepping factors, tried in turn where a point fails to converge. Each sweep steps every point from the one
+# before, and only its first point and a point whose step fails are solved from scratch, where the factor that
+# converges depends on the code and the mismatch draw.
 GMIN_FACTORS = (1000, 100, 10)
 
 # Newton iterations that a point of a sweep may take from the point before, as in linearity.sp
