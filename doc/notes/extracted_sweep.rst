@@ -14,6 +14,8 @@ switches and the mismatch draws still decided it from case to case.
 The deck now sets ``noopiter gminfactor=1000``, so every code goes straight to gmin stepping in steps of a
 factor 1000. On seven codes of tt sample 1 the currents agree with those of the default settings to 1e-10 LSB,
 and a code takes 0.4 to 1.2 s in place of 1.7 s. A sample then takes about 5 min.
+The sweeps now step from each code to the next and fall back to this gmin stepping only where a step fails
+(sweep_convergence.rst).
 
 The drawing first had no substrate contact, so Magic gave the substrate under the trunks and buses a node of
 its own, untied_substrate, which only 25 wiring capacitors reached. The array now has a p-tap ring on a new port,

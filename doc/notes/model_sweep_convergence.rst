@@ -27,3 +27,6 @@ The second `make spread` ran beside a CI run, with about 15 runs on 8 cores. Sam
 when the bench's 30 minutes ran out, and signoff stopped it. Its cell currents had been taken before the sweep,
 so tools/spread.py now takes the unit sigma from every sample that took its cell currents, records the runs that
 failed, and can read the samples of the last run again (`--no-sim`), which doc/spread.rst shows.
+
+The sweeps now step from each code to the next, so the gmin factors above are only tried at the first code and
+where a step fails (sweep_convergence.rst).
