@@ -79,7 +79,8 @@ The sweep then steps from the code before. ngspice's device predictor extrapolat
 from the two codes before, which is 1.8 V off for a line that toggled at the last code, so a step can swing
 the lines and supplies and pass through the nk0 cycle before it settles. ``itl2=400`` gives a step that much
 room. A step that still fails falls back to the old path, gmin stepping from scratch in factors of 1000
-(``noopiter gminfactor=1000``), which is also how the first code is solved. In benches/model.py the cell
+(``noopiter gminfactor=1000``). The first code is solved the same way, after up to 400 iterations of plain
+Newton, which converge in a few samples. In benches/model.py the cell
 currents (benches/model/cells.ctl) and the code sweep do the same, and the fallback to gmin factors of 100 and
 10 is kept.
 
