@@ -22,7 +22,9 @@ that drives pdb, the kick reference's long NMOS (xmnk) and lvt cascode (xmck), t
 diode xmpkr. In that deck pdb settles after five iterations, and then nk0, the node between xmnk and xmck,
 runs a cycle of period 5 through -18.4, -0.10, 0.22, 10.6 and -1.4 V, with nk1 and nkp following, for as
 many iterations as allowed (20,000 tried). Nearly the same cycle, through -18.5, -0.10, 0.23, 11.6 and -1.5 V,
-is what stops the code-to-code steps described below.
+is what stops the code-to-code steps described below. These names are those of the bias block before the
+fail-safe enable (doc/notes/logic_supply_absent.rst). In the present block pdb is en_i, driven from pd_i, and the
+kick reference is unchanged, and its operating point still needs gmin stepping.
 
 .. list-table::
    :header-rows: 1
