@@ -101,8 +101,8 @@ crossed ones. Every binding row held on the schematic, and the review found the 
        unit mid nodes are pumped above vdda and about 1.5 pC reaches out over 4 us, while the LED driver may
        still be on.
      - medium
-     - Every mendac_switch steers to dump while pd_a is high, through a NAND at its input, and the register
-       keeps its code. vbc's clamp and leg follow pd_a late (see R14).
+     - Every mendac_switch steers to dump while pd_a is high (en_a low since R20), through a NAND at its
+       input, and the register keeps its code. vbc's clamp and leg follow pd_a late (see R14).
      - Own rows pd_out_tail (out under 0.1 LSB within 1 us) and pd_mid_peak at every corner, from the
        powerdown bench, which also prints the charge into out. With the first-cut netlists the bench gives
        5.7 us, 2.1 pC and 566 mV at tt (``doc/notes/power_down_entry.rst``).
@@ -152,7 +152,8 @@ array. Its rows are kept here.
        a MIM), while vbp is within 0.5 V of vdda 60 to 115 ns after pd. A wake resets the delay and releases
        both lines at once.
      - Own row pd_mid_peak (at most vdda + 0.1 V) at every corner; the planted fault
-       ``tests/faults/vbc_clamp_on_pdb.patch`` drives vbc's clamp from pdb again and must fail that row.
+       ``tests/faults/vbc_clamp_on_enable.patch`` drives vbc's clamp from the undelayed enable (en_i, pdb
+       before R20) again and must fail that row.
    * - R15
      - Magic DRC of an array with n-taps only in a ring at its edge. LU.3 wants every p-diffusion within
        15 um of an n-tap, so most of the 256 units fail.

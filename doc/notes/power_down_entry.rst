@@ -32,8 +32,9 @@ signoff's HSPICE compatibility (see extracted_sweep.rst). The delay has no such 
 After the fix the same bench at tt gives the mid node 299 mV below vdda (its active level), out under 0.1 LSB
 151 ns after pd rises and 0.38 pC into out (``signoff sim signoff/mendac.toml powerdown --corner tt``,
 extracted array). The project rows pd_out_tail and pd_mid_peak hold these figures at every corner, and the
-planted fault tests/faults/vbc_clamp_on_pdb.patch drives vbc's clamp and leg from pdb again to show that
-pd_mid_peak catches it.
+planted fault tests/faults/vbc_clamp_on_enable.patch drives vbc's clamp and leg from the undelayed enable
+again (pdb then, en_i since the fail-safe enable of doc/notes/logic_supply_absent.rst) to show that pd_mid_peak
+catches it.
 
 Power-down current window
 -------------------------

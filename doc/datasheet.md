@@ -8,7 +8,8 @@ trimmed.
 The four MSBs drive 15 unary cells of 16 unit sources, and the four LSBs drive binary cells of 8, 4, 2 and 1
 units. The 255 units and one spare sit in a 16 by 16 array placed as a Latin square, so that linear and pure
 quadratic gradients cancel in every cell. Each cell steers its current to out or to a dump clamp through a
-pfet_01v8_lvt pair. A kick branch speeds up the bias lines at wake.
+pfet_01v8_lvt pair. A kick branch speeds up the bias lines at wake. The analog core is biased only while the
+logic drives its enable high, so the macro stays powered down while the logic supply is absent or ramping.
 
 ## Block diagram
 
@@ -17,11 +18,11 @@ pfet_01v8_lvt pair. A kick branch speeds up the bias lines at wake.
               |                                         |
         +-----v------+   vbp, vbc   +--------------+  +-v-----------------+
         | mendac_bias|------------->| mendac_array |  | mendac_ctrl (SV)  |
-        | 1:8 mirror |   pd_a, kick | 16x16 units  |  | register, decode, |
+        | 1:8 mirror |   en_a, kick | 16x16 units  |  | register, decode, |
         | kick, clamp|<-----+       | + dummy ring |  | wake sequencer    |
         +------------+      |       +------+-------+  +--+----------------+
                             |         19 cell lines      | th[15:1] b[3:0]
-                            |       +------v-------+     | pd_a kick ready
+                            |       +------v-------+     | en_a kick ready
                             +-------| 19 x         |<----+
                                     | mendac_switch|----> out (to the LED driver)
                                     +------+-------+
@@ -65,81 +66,101 @@ Magic (capacitance only), with the bias, switches, dump clamp and LED load as sc
 estimated wire loads, and the logic in d_cosim. The array is the only drawn block. "Model" means the Verilog-A
 model or its Python equations. The runs are:
 
-- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit d4b1ee7, 2026-12-20, verdict
+- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit e5e0242, 2026-12-20, verdict
   SIGNOFF PASS.
 - A: `signoff run signoff/array.toml` in the same CI run, verdict SIGNOFF PASS.
 - P: `python3 tools/spread.py --no-sim --seeds 2000 --samples 8` on the eight transistor samples that `make spread`
-  ran on 2026-12-20 (doc/spread.rst).
+  ran on 2026-12-20 (doc/spread.rst), before the fail-safe enable changed the netlist's order and so every
+  unit's mismatch draw.
 - L: `make layout` on 2026-12-20 (tools/draw_array.py).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 8 | | bits | | |
-| LSB | endpoint fit, 40 mismatch samples | 198.1 | 198.9 to 201.4 | 201.8 | nA | extracted | S |
+| LSB | endpoint fit, 40 mismatch samples | 198.1 | 198.9 to 201.9 | 202.3 | nA | extracted | S |
 | Full-scale current | code 255, nominal | 50.78 | 50.97 | 51.11 | uA | extracted | S |
-| Full-scale current | code 255, 40 mismatch samples | 50.52 | | 51.46 | uA | extracted | S |
+| Full-scale current | code 255, 40 mismatch samples | 50.50 | | 51.58 | uA | extracted | S |
 | Zero-scale current | code 0, 40 mismatch samples | 0.028 | 0.031 | 0.036 | nA | extracted | S |
-| DNL, absolute, worst code | 40 mismatch samples | 0.108 | 0.121 to 0.182 | 0.189 | LSB | extracted | S |
-| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.103 | 0.116 to 0.309 | 0.320 | LSB | extracted | S |
+| DNL, absolute, worst code | 40 mismatch samples | 0.081 | 0.091 to 0.207 | 0.215 | LSB | extracted | S |
+| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.127 | 0.142 to 0.349 | 0.360 | LSB | extracted | S |
 | DNL, absolute, worst code | 2000 seeds, unit sigma 1.58% from 8 transistor samples | | 0.166 mean | 0.344 | LSB | model | P |
 | INL, absolute, worst code | 2000 seeds, as above | | 0.222 mean | 0.496 | LSB | model | P |
 | Output resistance | code 255, out 0.2 to 1.0 V | 243 (ss_hot) | | | MOhm | extracted | S |
 | Output current change | code 255, out 0.2 to 1.0 V, ss_cold | | 0.014 | | LSB | extracted | S |
-| Wake time to +-1 LSB | code 255, from pd falling | 1.46 | 1.46 | 2.57 | us | extracted | S |
-| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 20 | 3.106 | 3.118 | 3.118 | us | extracted | S |
-| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 108.8 | 110.0 | 135.9 | ns | extracted | S |
+| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 1.36 | 1.36 | 2.43 | us | extracted | S |
+| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 3.507 | 3.516 | 3.523 | us | extracted | S |
+| Output error when ready rises | code 255, after 50 us of power-down | -0.39 | -0.0004 | +0.35 | LSB | extracted | S |
+| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 104.1 | 104.1 | 129.4 | ns | extracted | S |
 | Supply current of vdda | code 255 | | 64.4 | | uA | extracted | S |
 | Supply current of vdda | power-down, 20 to 25 us after pd | 4.7 | 5.4 | 6.8 | nA | extracted | S |
+| Supply current of vdda | vddd at 0 V, pd high | 12.5 | 13.9 | 15.9 | nA | extracted | S |
+| Supply current of vdda | vddd switched off while awake, 20 us later | 4.9 | 5.6 | 6.8 | nA | extracted | S |
+| Supply current of vdda, peak | vdda ramping 0 to its level in 2 us, pd high | 3.8 | 4.1 | 4.9 | uA | extracted | S |
+| Output current, peak | vddd ramping 0 to its level in 10 us, pd high, code lines high | 0.028 | 0.032 | 0.036 | nA | extracted | S |
 | Output current in power-down | 20 to 25 us after pd | 0.12 | 0.13 | 0.15 | nA | extracted | S |
-| Output below 0.1 LSB after pd rises | code 255 | 0.147 | 0.150 | 0.176 | us | extracted | S |
-| Charge into out after pd rises | code 255, to 25 us | 0.35 | 0.38 | 0.52 | pC | extracted | S |
-| Peak of a unit mid node, relative to vdda | first wake through power-down | -335 | | -290 | mV | extracted | S |
+| Output below 0.1 LSB after pd rises | code 255 | 0.141 | 0.148 | 0.169 | us | extracted | S |
+| Charge into out after pd rises | code 255, to 25 us | 0.117 | 0.117 | 0.132 | pC | extracted | S |
+| Peak of a unit mid node, relative to vdda | from power-down through a wake and power-down | -0.19 | +0.006 | +0.006 | mV | extracted | S |
 | Bias line capacitance, larger of vbp and vbc | kick on and off | 23.8 | 24.6 | 25.4 | pF | extracted | S |
-| Model INL against transistor INL | tt, 3 mismatch samples, same deck and seed | 0.00042 | | 0.00044 | LSB | model and extracted | S |
+| Model INL against transistor INL | tt, 3 mismatch samples, same deck and seed | 0.00043 | | 0.00044 | LSB | model and extracted | S |
 | Array area | drawn, with the dummy and substrate rings | | 0.0297 | | mm2 | layout | L |
 
 The LSB, DNL and INL rows give, for Typ, the range over the ten samples at tt. The output resistance and the output
 current change are held at ss_cold by the specification, and ss_hot gives the lower resistance, so the table
-shows that. The mid node row shows how far below vdda the highest probed unit mid node stays, and a positive
-figure would mean that the cascodes had cut while the sources still conducted.
+shows that. The mid node row gives the highest probed unit mid node against vdda. The bench starts powered down,
+where the mid nodes rest at vdda, so the row reads that rest level. A figure tens of mV above it would mean that
+the cascodes had cut while the sources still conducted.
 
 ## Wake sequence
 
 The sequencer in mendac_ctrl holds the analog core off until pd has been low for two clock edges, then kicks the
 bias lines for KICK_CYCLES cycles, waits SETTLE_CYCLES cycles and raises ready.
 
-| State | pd_a | kick | ready | Leaves when |
+| State | en_a | kick | ready | Leaves when |
 |---|---|---|---|---|
-| OFF | 1 | 0 | 0 | pd has been low for two synchroniser edges (reset holds OFF) |
-| KICK | 0 | 1 | 0 | KICK_CYCLES have passed, or pd rises (to OFF at once) |
-| SETTLE | 0 | 0 | 0 | SETTLE_CYCLES have passed, or pd rises |
-| READY | 0 | 0 | 1 | pd rises |
+| OFF | 0 | 0 | 0 | pd has been low for two synchroniser edges (reset holds OFF) |
+| KICK | 1 | 1 | 0 | KICK_CYCLES have passed, or pd rises (to OFF at once) |
+| SETTLE | 1 | 0 | 0 | SETTLE_CYCLES have passed, or pd rises |
+| READY | 1 | 0 | 1 | pd rises |
 
 A load updates the 19 decoded lines at the next clock edge in every state, so you can write the code while the
-macro is powered down and it wakes at that code. At 10 MHz with the default KICK_CYCLES of 10 and SETTLE_CYCLES
-of 20, ready rises 3.11 to 3.12 us after pd falls, while the output is within 1 LSB of its final value after 1.46
-us (tt) to 2.57 us (ff_hot). The error at the end of the kick is -6.5 LSB (ss_cold) to +19.2 LSB (ss_hot) (run S,
-wake bench).
+macro is powered down and it wakes at that code. ready rises (11 + KICK_CYCLES + SETTLE_CYCLES) clock periods
+after the first clock edge that follows pd falling, so with the defaults of 10 and 24 at 10 MHz it rises 3.5 to
+3.6 us after pd falls. Between LED pulses the macro sits in power-down for milliseconds, often with the clock
+stopped, and from such a settled power-down the output is within 1 LSB of its final value 1.36 us (tt) to 2.43
+us (ff_hot) after pd falls, and within -0.39 to +0.35 LSB when ready rises. The error at the end of the kick is
+-6.9 LSB (ss_cold) to +18.8 LSB (ss_hot) (run S, wake bench, with pd falling 4 ns before a clock edge, which gives
+the earliest ready).
 
-![Wake at code 255, tt, extracted array](wake_tt.png)
+![Wake at code 255 after 50 us of power-down, tt, extracted array](wake_tt.png)
 
 The plot comes from the wake bench of run S at tt, rerun with its waveforms written (`make plots`). The spike at
-about 2.1 us comes as pd_a falls and the switches turn from dump to out. The wake row counts it, because it
+about 0.1 us comes as en_a rises and the switches turn from dump to out. The wake row counts it, because it
 takes the last time that the output is outside 1 LSB.
 
 ## Power-down entry
 
-When pd rises, pd_a steers every cell to dump at once, without a clock, and the register keeps its code. vbp is
-clamped to vdda at once, and vbc follows through a delay of 1.3 to 1.8 us (doc/notes/power_down_entry.rst), so the cascodes stay on until the
-unit sources are off and no unit's inner node is pumped above vdda. The output current falls under 0.1 LSB
-within 0.18 us at every corner. In power-down the iref diode keeps conducting the reference, which does not come
-from vdda, and vdda draws under 7 nA (run S, powerdown bench).
+When pd rises, en_a falls and steers every cell to dump at once, without a clock, and the register keeps its
+code. vbp is clamped to vdda at once, and vbc follows through a delay of 1.3 to 1.8 us
+(doc/notes/power_down_entry.rst), so the cascodes stay on until the unit sources are off and no unit's inner node
+is pumped above vdda. The output current falls under 0.1 LSB within 0.17 us at every corner. In power-down the
+iref diode keeps conducting the reference, which does not come from vdda, and vdda draws under 7 nA (run S,
+powerdown bench).
+
+## Supplies
+
+The analog core is biased only while en_a, a line from the logic on vddd, is high. A keeper on the vdda side holds
+en_a low whenever the logic does not drive it high, so with vddd at 0 V, or while vddd ramps with pd high, the core
+stays powered down and vdda draws under 16 nA (run S, sequencing and powerup benches). Hold pd high until both vdda
+and vddd are in range. With vddd up first and pd low the logic reaches READY before vdda is up, and a vdda that
+comes up later gets no kick. After vdda comes up with pd held high, a wake meets the wake figures above
+(doc/notes/logic_supply_absent.rst).
 
 ## Transfer curve
 
-![Transfer curve, DNL and INL at tt, mismatch sample 10, extracted array](linearity_tt.png)
+![Transfer curve, DNL and INL at tt, mismatch sample 1, extracted array](linearity_tt.png)
 
-The plot shows mismatch sample 10 at tt, the sample with the largest INL at tt in run S (linearity bench,
+The plot shows mismatch sample 1 at tt, the sample with the largest INL at tt in run S (linearity bench,
 `make plots`).
 
 ## Model
@@ -147,14 +168,14 @@ The plot shows mismatch sample 10 at tt, the sample with the largest INL at tt i
 model/mendac.va is an event-free Verilog-A model of the output, which OpenVAF compiles (`make model`, into
 build/model/mendac.osdi). Load it in ngspice with `pre_osdi build/model/mendac.osdi` in a `.control` section and
 give it a model card, for example `.model mendac_model mendac i_th1=3.2e-6 ... gout=3.4e-9`. Its ports are vdda,
-vssa, out, pd_a, th1 to th15 and b0 to b3.
+vssa, out, en_a, th1 to th15 and b0 to b3.
 
 The output current is the sum of the cell currents that the lines turn on, with the output conductance shared
 among them:
 
     I(out) = izero + Ion * (1 - gout / Ifull * (V(out) - vref))
 
-Ion is the sum of i_th1 to i_th15 and i_b0 to i_b3 over the cells whose line is high and whose pd_a is low,
+Ion is the sum of i_th1 to i_th15 and i_b0 to i_b3 over the cells whose line is high while en_a is high,
 each weighted by a tanh of its line voltage about vline (0.9 V) with a swing of vswing (50 mV), and Ifull is the
 sum of all 19. The cells that are off and the spare (i_spare) flow from vdda to vssa, as the dump does. The model
 has no dynamics, no compliance limit and no bias current, so use it for static records within 0.2 to 1.0 V.
@@ -174,7 +195,7 @@ The cells bench takes the same parameters at every corner on the nominal netlist
 | ss_hot | 200.02 | 4.11 | 0.019 | 0.00001 |
 | ff_hot | 200.45 | 3.39 | 0.022 | 0.00001 |
 
-Over the three mismatch samples of the model bench the unit sigma is 1.24 to 1.61%, and the worst cell is 0.09
+Over the three mismatch samples of the model bench the unit sigma is 1.05 to 1.56%, and the worst cell is 0.09
 to 0.12 LSB from its weight.
 
 ## DNL and INL spread
@@ -194,9 +215,9 @@ the eight samples is 1.58%, against the 1.5% that the unit was sized for.
 ## Logic
 
 mendac_ctrl is synthesisable SystemVerilog. Its testbench in Icarus compares every output with a reference model
-of the sequence table over directed cases and 5000 random cycles (47042 checks, no failure), and its reset test
+of the sequence table over directed cases and 5000 random cycles (47282 checks, no failure), and its reset test
 finds no unknown output after reset (run S, logic bench). The stock OpenROAD flow on sky130hd places and routes
-it at 10 MHz in 70.5 by 70.5 um with no routing or antenna violation, and with 66.2 ns of setup slack and 0.138
+it at 10 MHz in 70.3 by 70.3 um with no routing or antenna violation, and with 66.4 ns of setup slack and 0.145
 ns of hold slack at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate (run
 S, flow bench).
 
@@ -215,9 +236,13 @@ section describes the drawing.
 - The flow's own LVS (`make lvs`) fails as installed and is not run. The kit's full KLayout deck, run once outside
   CI on the flow's GDS, found one m3.6 minimum-area error at the code[2] pin, which the flow's routing check
   does not count.
-- Noise is not simulated. ngspice devices are silent in transient.
-- Corners beyond the four above were run once, outside CI, at eleven crossed corners (doc/crossed_corners.rst).
-  The linearity bench was not part of the final crossed runs.
+- Noise and supply rejection are not simulated yet. ngspice devices are silent in transient.
+- Corners beyond the four above were run once, outside CI, at eleven crossed corners (doc/crossed_corners.rst),
+  before the fail-safe enable and the settled wake. They were not repeated for those, and the sequencing and
+  power-up benches have not run there. The linearity bench was not part of the final crossed runs.
+- The sequencing bench models the logic's supply only in the buffers that drive the core: the d_cosim logic keeps
+  its state while vddd is at 0 V. The power-up bench covers the enable's and the kick's flops at transistor
+  level.
 - The mismatch samples are ten a corner for linearity and three for the model. The spread is a model figure.
 - The model has no dynamics: wake, settling and power-down come from the transistor benches only.
 - No ESD, latch-up beyond the layout rules, ageing or supply noise analysis is done.
