@@ -226,13 +226,18 @@ reviewer who had no part in it. Rows R19 to R27 keep both.
      - Linearity and model sweeps solved every code from scratch by gmin stepping, 111 to 525 s a linearity
        sample and 673 to 765 s a model sample in CI, and one model seed failed to converge.
      - medium
-     - See ``doc/notes/sweep_convergence.rst``.
-     - See ``doc/notes/sweep_convergence.rst``.
+     - The cause is a Newton limit cycle in the kick reference chain, which every from-scratch point meets.
+       The linearity deck and the model bench clear HSPICE compatibility once the netlist is read, so each
+       code steps from the one before (up to 400 iterations), and only the first code and a failed step go to
+       gmin stepping (``doc/notes/sweep_convergence.rst``).
+     - 16 samples at ss_cold on seed 7, which CI does not use, converged on the present design; two CI samples
+       agree with the gmin sweep within 2.4e-6 LSB; ``tests/test_sweep_continuation.py``. A linearity sample
+       took 53 to 99 s in CI, a model sample 147 to 299 s.
    * - R23
      - A transient that steps the code costs about 4 s a code, 18 minutes a sample.
      - high
-     - See R22.
-     - See R22.
+     - No transient: the .dc sweep steps from code to code (R22), about 0.2 s a code.
+     - As R22.
    * - R24
      - Wake at ff_hot after 50 us of power-down: the 1 uA node jumps +3.5 mV at release and recovers with tau
        near 1.2 us, so the tail to 1 LSB takes 2 us, not 1 us. Drawing the vbc leg as four full units would

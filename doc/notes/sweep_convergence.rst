@@ -124,6 +124,14 @@ the model bench on four samples at tt with seed 7 (model_agree 0.00042 to 0.0004
 those, the model bench's transistor sweep agrees with the gmin sweep within 0.007 pA and its cell currents
 within 0.022 pA.
 
+After the fail-safe enable changed the bias block and the switches, the same held-out run was made again on the
+merged design (``signoff sim signoff/mendac.toml linearity --corner ss_cold --samples 16 --seed 7 -j 4``, 2026-12-20
+17:29, beside the model run below). Every sample converged, 0 to 5 codes fell back to gmin stepping, and a sample
+took 46 to 75 s. DNL was 0.105 to 0.292 LSB and INL 0.130 to 0.348 LSB, so the binding rows held, but sample 10
+missed the 0.25 LSB stretch row (0.292 LSB), which gates nothing. The model bench at tt on CI's seed
+(``signoff sim signoff/mendac.toml model --corner tt -j 3``) converged on its three samples, with 3 to 23 codes
+falling back, in 131 to 278 s a sample, and model_agree was 0.00043 to 0.00044 LSB.
+
 Benchmark records
 -----------------
 
