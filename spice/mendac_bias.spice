@@ -4,7 +4,8 @@
 * enable input and its keeper
 * en_a comes from the logic on vddd. While it sits below the inverter's threshold the keeper holds it at
 * vssa, so a logic supply that is absent or still ramping leaves the core powered down. The logic's buffer
-* overdrives the keeper's few uA when it raises en_a, and the keeper turns off, so neither state draws current.
+* overdrives the keeper (about 15 uA at its peak) when it raises en_a, and the keeper then turns off, so
+* neither state draws current.
 * The first inverter drives the dummies' channels, so it is wider than the rest.
 xien_n pd_i en_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xien_p pd_i en_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
