@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools.linearity import LinearityError, analyse, read_sweep  # noqa: E402
+from tools.linearity import LinearityError, analyse, read_sweep, worst  # noqa: E402
 
 CODES = 256
 
@@ -29,11 +29,6 @@ class Difference:
     lsb: float
 
 
-def largest(values):
-    code = int(np.argmax(np.abs(values)))
-    return float(values[code]), code
-
-
 def compare(reference, other):
     """Compare two transfer curves; DNL and INL are each in LSB of their own endpoint fit."""
     reference = np.asarray(reference, dtype=float)
@@ -41,9 +36,9 @@ def compare(reference, other):
     if reference.shape != other.shape:
         raise LinearityError(f"the sweeps hold {reference.size} and {other.size} codes")
     first, second = analyse(reference), analyse(other)
-    current, current_code = largest(other - reference)
-    dnl, dnl_code = largest(second.dnl - first.dnl)
-    inl, inl_code = largest(second.inl - first.inl)
+    current_code, current = worst(other - reference)
+    dnl_code, dnl = worst(second.dnl - first.dnl)
+    inl_code, inl = worst(second.inl - first.inl)
     return Difference(current, current_code, dnl, dnl_code, inl, inl_code, first.lsb)
 
 
