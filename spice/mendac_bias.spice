@@ -53,8 +53,7 @@ xmpc vbc vbc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 p
 
 * kick reference, 1 uA, so that the kick sinks hang from a node of their own
 xmnk nk0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xmck nk1 iref nk0 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xswk nkp en_i nk1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswk nkp en_i nk0 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpkr nkp nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpkm nks nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnkd nks nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
