@@ -16,6 +16,8 @@ vpd pds 0 PWL(0 {vddd} 1u {vddd} 1.001u 0 5u 0 5.001u {vddd})
 .control
 option klu method=gear
 save i(vsupa) i(vsense) v(pd) v(vdda) v(vddd) v(xdut.xarray.xu0_0_mid) v(xdut.xarray.xu15_15_mid)
+* The step must stay at 20 ns or less, because at 50 ns the logic misses the sine clock's edges and never
+* reaches ready.
 tran 20n 30u
 meas tran t_pd when v(pd)={vddd/2} rise=1
 meas tran i_active avg i(vsupa) from=4.5u to=5u

@@ -33,6 +33,8 @@ vpd pds 0 PWL(0 {vddd} 25u {vddd} 25.001u 0 55u 0 55.001u {vddd} 80u {vddd} 80.0
 .control
 option klu method=gear
 save i(vsupa) i(vsense) v(en_a) v(kick) v(ready) v(pd) v(vddd)
+* The step must stay at 20 ns or less, because at 50 ns the logic misses the sine clock's edges and never
+* reaches ready.
 tran 20n 95u
 let lsb = 200n
 

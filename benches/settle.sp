@@ -22,6 +22,8 @@ vpd pds 0 PWL(0 {vddd} 0.5u {vddd} 0.501u 0)
 
 .control
 option klu method=gear
+* The step must stay at 20 ns or less, because at 50 ns the logic misses the sine clock's edges and never
+* reaches ready.
 tran 2n 6.5u
 meas tran t_edge when v(clk)={0.65*vddd} rise=1 td=4.96u
 meas tran ifinal avg i(vsense) from=6.2u to=6.5u

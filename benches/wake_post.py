@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools.wake import WakeError, node_step, offset_at, read_waveform, rise_time  # noqa: E402
+from tools.wake import WakeError, first_wake, node_step, offset_at, read_waveform, rise_time  # noqa: E402
 
 WAVEFORM_FILE = "wake.dat"
 
@@ -34,7 +34,10 @@ def main():
         print(f"wake: reading {path}", file=sys.stderr)
         table = read_waveform(path)
         time, iref, enable = table[:, 0], table[:, 1], table[:, 2]
-        step = node_step(time, iref, rise_time(time, enable))
+        release = rise_time(time, enable)
+        end = first_wake(time, enable, release)
+        time, iref = time[:end], iref[:end]
+        step = node_step(time, iref, release)
         later = [offset_at(time, iref, step.final, step.release + delay) for delay in (1e-6, 3e-6)]
     except WakeError as error:
         print(f"wake: error: {error}", file=sys.stderr)

@@ -279,7 +279,7 @@ hand and with short schematic simulations of the change. Its rows follow.
      - Fix
      - Covered by
    * - R28
-     - ready rises (11 + KICK_CYCLES + SETTLE_CYCLES) clock periods plus the time to the first edge after pd
+     - ready rises (1 + KICK_CYCLES + SETTLE_CYCLES) clock periods plus the time to the first edge after pd
        falls, up to one period. SETTLE_CYCLES of 38 would put ready at 5.0 us when pd falls just after an edge,
        and the wake bench, whose edge comes 4 ns after the release, can't see it.
      - medium

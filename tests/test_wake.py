@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools.wake import SPIKE_WINDOW, WakeError, node_step, offset_at, read_waveform, rise_time  # noqa: E402
+from tools.wake import SPIKE_WINDOW, WakeError, first_wake, node_step, offset_at, read_waveform, rise_time  # noqa: E402
 
 POST = ROOT / "benches" / "wake_post.py"
 VDDD = 1.8
@@ -89,6 +89,30 @@ def test_excursion_before_the_release_is_ignored():
     node = node + np.where(time < RELEASE, 0.05, 0.0)
     result = node_step(time, node, rise_time(time, enable))
     assert result.step == pytest.approx(1e-3 * np.exp(-SPIKE_WINDOW / 1.2e-6), rel=0.01)
+
+
+def test_first_wake_ends_at_the_next_power_down():
+    time = np.linspace(0, 10.0, 11)
+    enable = np.array([0, 0, 1.8, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8, 1.8])
+    assert first_wake(time, enable, 1.5) == 5
+    assert first_wake(time, np.where(time < 1.5, 0.0, 1.8), 1.5) == 11
+
+
+def test_second_wake_stays_out_of_the_first_wakes_figures(tmp_path):
+    time, node, enable = waveform()
+    # A second power-down from 12 us and a wake at 13 us, with a larger step on the node
+    down = (time >= 12e-6) & (time < 13e-6)
+    enable = np.where(down, 0.0, enable)
+    node = node + np.where(time >= 13e-6, -8e-3 * np.exp(-(time - 13e-6) / 0.3e-6), 0.0)
+    end_time = np.concatenate([time, time[-1] + time[1:]])
+    end_node = np.concatenate([node, np.full(len(time) - 1, FINAL)])
+    end_enable = np.concatenate([enable, np.full(len(time) - 1, VDDD)])
+    path = write_table(tmp_path / "wake.dat", end_time, end_node, end_enable)
+    result = subprocess.run([sys.executable, str(POST), str(path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["iref_step_mv"]) == pytest.approx(3.5 * np.exp(-SPIKE_WINDOW / 1.2e-6), rel=0.01)
+    assert float(figures["iref_tau_us"]) == pytest.approx(1.2, rel=0.02)
 
 
 def test_offset_at_a_later_moment():

@@ -103,6 +103,8 @@ vpd pds 0 PWL(0 {{vddd}} {at(1000)}n {{vddd}} {at(1001)}n 0 {at(14000)}n 0 {at(1
 
 .control
 option klu method=gear
+* The step must stay at 20 ns or less, because at 50 ns the logic misses the sine clock's edges and never
+* reaches ready.
 tran 20n {us(at(24500))}
 let lsb = 200n
 meas tran vddd_level find v(supd) at=1u

@@ -60,6 +60,14 @@ def rise_time(time, signal):
     return t0 + (half - v0) * (t1 - t0) / (v1 - v0)
 
 
+def first_wake(time, signal, release):
+    """Number of samples up to the first fall of a signal after the release, so that later power-downs and
+    wakes stay out of the first wake's figures; all of them when the signal never falls."""
+    level = np.max(signal) / 2
+    falls = np.nonzero((time > release) & (signal < level))[0]
+    return int(falls[0]) if falls.size else len(time)
+
+
 def node_step(time, value, release, skip=SPIKE_WINDOW):
     """The largest excursion of a node from its final value, signed, from skip after the release on, and its
     time constant.

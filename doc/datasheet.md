@@ -124,7 +124,7 @@ bias lines for KICK_CYCLES cycles, waits SETTLE_CYCLES cycles and raises ready.
 | READY | 1 | 0 | 1 | pd rises |
 
 A load updates the 19 decoded lines at the next clock edge in every state, so you can write the code while the
-macro is powered down and it wakes at that code. ready rises (11 + KICK_CYCLES + SETTLE_CYCLES) clock periods
+macro is powered down and it wakes at that code. ready rises (1 + KICK_CYCLES + SETTLE_CYCLES) clock periods
 after the first clock edge that follows pd falling, so with the defaults of 10 and 24 at 10 MHz it rises 3.5 to
 3.6 us after pd falls. Between LED pulses the macro sits in power-down for milliseconds, often with the clock
 stopped, and from such a settled power-down the output is within 1 LSB of its final value 1.36 us (tt) to 2.43
