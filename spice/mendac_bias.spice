@@ -34,12 +34,15 @@ xmn8 n8 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6
 xmc8 n8c iref n8 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=8 mult=8
 xsw8 vbp en_i n8c vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* charge-cancelling dummy of the switched legs
-* At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while this
-* channel forms as pd_i falls. xdmy's width was set in the wake bench after a settled power-down, where the
-* worst wake over the four corners is 3.49, 2.82, 2.43 and 3.27 us at 13.3, 14.5, 15 and 16 um.
+* charge-cancelling dummies of the switched legs
+* At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while a
+* dummy's channel forms as its source and drain fall. Each dummy follows its own legs: xdmx and xdmy the x8 leg
+* and the kick reference on pd_i, xdmc the vbc leg on ndlb, which stays low through a power-down shorter than
+* the vbc delay, as does the vbc leg. The total was set after a settled power-down and xdmc's share after 1 us
+* of power-down, in the wake bench over the four corners.
 xdmx pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
-xdmy pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xdmy pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=11.5 l=16 ad=3.34 as=3.34 pd=23.58 ps=23.58
+xdmc ndlb iref ndlb vssa sky130_fd_pr__nfet_01v8 w=3.5 l=16 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * vbp stack, 40 units and their cascodes
 xmpa na vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
