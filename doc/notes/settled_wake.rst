@@ -44,7 +44,7 @@ xdmy width   tt       ff_hot    ss_hot    ss_cold
 
 These are t_wake from the same bench with the fail-safe enable (doc/notes/logic_supply_absent.rst) in place.
 The width is now 15 um, and SETTLE_CYCLES went from 20 to 24, so ready rises 3.51 to 3.52 us after pd falls in
-the bench, with the output -0.39 to +0.35 LSB from its final value. ready rises (11 + KICK_CYCLES +
+the bench, with the output -0.39 to +0.35 LSB from its final value. ready rises (1 + KICK_CYCLES +
 SETTLE_CYCLES) clock periods plus the time from pd falling to the next clock edge after pd falls, so between
 3.5 and 3.6 us at 10 MHz. The bench releases pd 4 ns before an edge, which gives the earliest ready and so the
 largest error when it rises.
