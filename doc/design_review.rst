@@ -318,3 +318,108 @@ hand and with short schematic simulations of the change. Its rows follow.
        transistor level, held clear by pd, and every code line high, while vddd ramps. The flop's output stays
        under 0.37 V and en_a under 0.4 mV.
      - Power-up bench at every corner, own row pd_logic_powerup (output at most 0.1 LSB during the ramp).
+
+Review of the half range and the operating point from scratch
+-------------------------------------------------------------
+
+The plan gained a second full-scale range of 25.5 uA, set by a core line half_a, and a target that the operating
+point converges from scratch in plain Newton. One reviewer who had no part in the plan read the specification,
+the amended plan and the landed netlists, worked the cases by hand and ran two short simulations. Rows R33 to
+R36 are the half range, which is not built yet, so no bench covers them so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - Half range by opening four of the eight x8 units at their drains. The opened units sit at zero drain
+       voltage through the wake and give back no charge, so the dummy is 43% too large: at ss_cold the 1 uA
+       node steps -18.5 mV at release, the wake takes 6.03 us and ready rises with the output -9.4 LSB off.
+     - high
+     - The four units are steered from vbp to vdda, never opened, so all eight leave triode at every wake in
+       both ranges. Both steering switches sit in series with the power-down switch, and the dummy is sized
+       again after the operating-point fix.
+     - Not built yet: the half range's wake bench at every corner, own rows on the wake and the error when
+       ready rises.
+   * - R34
+     - Half range with the kick sinks halved and a 1.0 us kick: 22.5 uA slews vbp 1.2 V through 25 pF in
+       about 1.3 us, so the kick ends mid-slew and about 1.2 LSB is left when ready rises.
+     - high
+     - The kick's diode stays whole and its sinks halve, and a second count KICK_CYCLES_HALF (about 18) is
+       selected by half_a, so ready rises at about 4.3 us.
+     - Not built yet: the half range's wake bench at every corner; the logic bench checks both counts.
+   * - R35
+     - A range written while awake applies the code at once and the range only at the next wake, so the
+       output shows 40.0 uA in place of 20.0 uA, with ready high, for the rest of the pulse.
+     - medium
+     - While awake, a load that changes the range is held whole, code and range together, until the next
+       wake. A load that keeps the range applies at once.
+     - Not built yet: the function bench (both loads while awake, with the output current checked) and the
+       logic bench.
+   * - R36
+     - CI budget: ten half-range linearity samples a corner, the half-range wake, the op bench and a model
+       row add 56 to 95 CPU-minutes, 31 to 37 minutes of wall time in all.
+     - medium
+     - Two half-range linearity samples a corner. The half range's spread over many seeds comes from the
+       model at its measured unit sigma.
+     - Not built yet: the CI log records wall and CPU time once the half range is in.
+   * - R37
+     - The datasheet and row R28 said ready rises (11 + KICK_CYCLES + SETTLE_CYCLES) periods after the first
+       edge. mendac_ctrl gives (1 + KICK_CYCLES + SETTLE_CYCLES), 35 periods, which matches the measured
+       3.51 us, while the written formula gives 4.5 us.
+     - low
+     - The formula is corrected in the datasheet, in R28 and in ``doc/notes/settled_wake.rst``.
+     - Wake bench (t_ready_us against 35 periods of 100 ns plus the time to the first edge).
+
+Review of the landed repairs, as a PPG chip would use the macro
+---------------------------------------------------------------
+
+One designer's review ran the landed design (extracted array, schematic bias, switches and dump clamp, logic in
+d_cosim) through cases that the benches did not try: duty-cycled wakes with short and long power-downs, crossed
+supplies, the operating point from scratch and a slow vdda ramp, and a wake into an LED driver that is already
+on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - Wake at ss_hot, code 255, after 15 us awake and a power-down of 0.5 to 1.5 us with the clock running:
+       ready rises with the output -1.07 to -1.19 LSB off. The vbc delay has not run out, so the vbc leg
+       never opened, and the one dummy on the enable over-cancels the 1 uA node.
+     - medium
+     - Each leg's dummy follows its leg, the vbc leg's share (xdmc) from the delayed enable
+       (``doc/notes/short_power_down.rst``).
+     - Wake bench: a second wake after 1 us of power-down at every corner, own row wake_short_ready_error.
+   * - R39
+     - Wake at ff_hot, code 255, into an LED node held at 0.81 V by a driver that is already on: 1.21 pC
+       leaves the node within 20 ns and it dips 318 mV, because the 19 lines sit at the dump node's 0.16 V in
+       power-down and join out in one step.
+     - medium
+     - Every cell steers to dump through the kick, on a steering line made in the bias block from the enable
+       and the kick on vdda, so the lines charge to the dump clamp's level before they join out.
+     - Wake bench: a third wake into the LED node held by a second 51 uA source at every corner, own row
+       wake_led_charge (at most 0.1 pC).
+   * - R40
+     - Operating point from scratch at tt with gmin and source stepping off: plain Newton fails and ngspice
+       falls back to a transient operating point, 0.29 uA of vdda current off the gmin-stepped answer.
+     - low
+     - The kick reference loses its lvt cascode, which held the limit cycle
+       (``doc/notes/operating_point.rst``).
+     - Op bench at every corner, codes 0 and 255, awake and in power-down, own row op_plain_newton.
+   * - R41
+     - A bench edited to ``tran 50n`` takes two points a period of the 10 MHz sine clock, the logic in d_cosim
+       misses its edges, and the sequencer never reaches ready.
+     - low
+     - The benches that run the clock keep a step of at most 20 ns, with a comment where the step is set.
+     - The function, wake, settle, powerdown and sequencing benches.
