@@ -98,6 +98,21 @@ def test_first_wake_ends_at_the_next_power_down():
     assert first_wake(time, np.where(time < 1.5, 0.0, 1.8), 1.5) == 11
 
 
+def test_first_wake_ignores_an_overshoot_on_the_edge():
+    # The edge passes half its final level between samples, then overshoots to 2.6 V
+    time = np.linspace(0, 10.0, 11)
+    enable = np.array([0, 0.5, 1.0, 2.6, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8])
+    release = rise_time(time, enable)
+    assert 1.0 < release < 2.0
+    assert first_wake(time, enable, release) == 6
+
+
+def test_first_wake_needs_a_high_signal():
+    time = np.linspace(0, 10.0, 11)
+    with pytest.raises(WakeError):
+        first_wake(time, np.array([0, 0, 1.8, 0, 0, 0, 0, 0, 0, 0, 1.8]), 11.0)
+
+
 def test_second_wake_stays_out_of_the_first_wakes_figures(tmp_path):
     time, node, enable = waveform()
     # A second power-down from 12 us and a wake at 13 us, with a larger step on the node

@@ -62,10 +62,17 @@ def rise_time(time, signal):
 
 def first_wake(time, signal, release):
     """Number of samples up to the first fall of a signal after the release, so that later power-downs and
-    wakes stay out of the first wake's figures; all of them when the signal never falls."""
-    level = np.max(signal) / 2
-    falls = np.nonzero((time > release) & (signal < level))[0]
-    return int(falls[0]) if falls.size else len(time)
+    wakes stay out of the first wake's figures; all of them when the signal never falls.
+
+    The level is the one that rise_time uses, and the search starts once the signal is above it, so an
+    overshoot or a slow edge can't pass for a fall.
+    """
+    half = signal[-1] / 2
+    above = np.nonzero((time >= release) & (signal > half))[0]
+    if above.size == 0:
+        raise WakeError("the signal is not high after the release")
+    falls = np.nonzero(signal[above[0]:] < half)[0]
+    return int(above[0] + falls[0]) if falls.size else len(time)
 
 
 def node_step(time, value, release, skip=SPIKE_WINDOW):
