@@ -43,7 +43,9 @@ let error_lsb = (i(vsense) - ifinal)/lsb
 let outside = (abs(error_lsb) gt 1)*(time gt t_release)*(time lt 62u)
 let t_wake_us = (vecmax(outside*time) - t_release)*1e6
 
-meas tran error_kick_lsb find error_lsb at=t_kick_end
+* Every cell steers to dump through the kick, so the kick's residual is read on out once the lines have joined it
+let t_kick_read = t_kick_end + 100n
+meas tran error_kick_lsb find error_lsb at=t_kick_read
 meas tran error_ready_lsb find error_lsb at=t_ready
 let t_ready_us = (t_ready - t_release)*1e6
 let kick_us = (t_kick_end - t_release)*1e6

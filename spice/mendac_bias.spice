@@ -1,5 +1,5 @@
 * mendac bias
-.subckt mendac_bias vdda vssa iref en_a kick vbp vbc
+.subckt mendac_bias vdda vssa iref en_a kick vbp vbc steer
 
 * enable input and its keeper
 * en_a comes from the logic on vddd. While it sits below the inverter's threshold the keeper holds it at
@@ -21,6 +21,26 @@ xkkpa kickb kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24
 xkkpb kickb en_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xkki_n kick_i kickb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkki_p kick_i kickb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* steering line, high only while en_a is high and kick is low
+* Every cell steers to dump while steer is low, so through the kick the cell lines charge to the dump clamp's
+* level before they join out. kick is gated by the raw enable, so a floating kick draws nothing while the keeper
+* holds en_a low. At a wake en_a and kick rise together, and kickg has fallen long before en_i, which waits on
+* the dummies' channels, can raise steer. At pd during the kick en_a forces steerb high before kick's fall can
+* pass kickg.
+xsgna kickg kick nsg vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsgnb nsg en_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsgpa kickg kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsgpb kickg en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xstna steerb en_a nst1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xstnb nst1 en_i nst2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xstnc nst2 kickg vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xstpa steerb en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xstpb steerb en_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xstpc steerb kickg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* drives the 19 switch inputs, about 0.1 pF with their wires
+xston steer steerb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstop steer steerb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference diode, the 1 uA node
 * W/L 1 puts VGS near 0.62 V at 1 uA, so iref stays within 0.5% of 1.00 uA; 256 um2 for a 0.37% ratio sigma

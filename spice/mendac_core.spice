@@ -1,32 +1,32 @@
 * mendac analog core
 .subckt mendac_core vdda vssa iref out en_a kick th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3
 
-xbias vdda vssa iref en_a kick vbp vbc mendac_bias
+xbias vdda vssa iref en_a kick vbp vbc steer mendac_bias
 xarray vdda vssa vbp vbc u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 b3l b2l b1l b0l dump mendac_array
 xdump dump vssa mendac_dump
 
 * unary switches
-xsu1 vdda vssa th1 en_a u1 out dump mendac_switch weight=16
-xsu2 vdda vssa th2 en_a u2 out dump mendac_switch weight=16
-xsu3 vdda vssa th3 en_a u3 out dump mendac_switch weight=16
-xsu4 vdda vssa th4 en_a u4 out dump mendac_switch weight=16
-xsu5 vdda vssa th5 en_a u5 out dump mendac_switch weight=16
-xsu6 vdda vssa th6 en_a u6 out dump mendac_switch weight=16
-xsu7 vdda vssa th7 en_a u7 out dump mendac_switch weight=16
-xsu8 vdda vssa th8 en_a u8 out dump mendac_switch weight=16
-xsu9 vdda vssa th9 en_a u9 out dump mendac_switch weight=16
-xsu10 vdda vssa th10 en_a u10 out dump mendac_switch weight=16
-xsu11 vdda vssa th11 en_a u11 out dump mendac_switch weight=16
-xsu12 vdda vssa th12 en_a u12 out dump mendac_switch weight=16
-xsu13 vdda vssa th13 en_a u13 out dump mendac_switch weight=16
-xsu14 vdda vssa th14 en_a u14 out dump mendac_switch weight=16
-xsu15 vdda vssa th15 en_a u15 out dump mendac_switch weight=16
+xsu1 vdda vssa th1 steer u1 out dump mendac_switch weight=16
+xsu2 vdda vssa th2 steer u2 out dump mendac_switch weight=16
+xsu3 vdda vssa th3 steer u3 out dump mendac_switch weight=16
+xsu4 vdda vssa th4 steer u4 out dump mendac_switch weight=16
+xsu5 vdda vssa th5 steer u5 out dump mendac_switch weight=16
+xsu6 vdda vssa th6 steer u6 out dump mendac_switch weight=16
+xsu7 vdda vssa th7 steer u7 out dump mendac_switch weight=16
+xsu8 vdda vssa th8 steer u8 out dump mendac_switch weight=16
+xsu9 vdda vssa th9 steer u9 out dump mendac_switch weight=16
+xsu10 vdda vssa th10 steer u10 out dump mendac_switch weight=16
+xsu11 vdda vssa th11 steer u11 out dump mendac_switch weight=16
+xsu12 vdda vssa th12 steer u12 out dump mendac_switch weight=16
+xsu13 vdda vssa th13 steer u13 out dump mendac_switch weight=16
+xsu14 vdda vssa th14 steer u14 out dump mendac_switch weight=16
+xsu15 vdda vssa th15 steer u15 out dump mendac_switch weight=16
 
 * binary switches
-xsb3 vdda vssa b3 en_a b3l out dump mendac_switch weight=8
-xsb2 vdda vssa b2 en_a b2l out dump mendac_switch weight=4
-xsb1 vdda vssa b1 en_a b1l out dump mendac_switch weight=2
-xsb0 vdda vssa b0 en_a b0l out dump mendac_switch weight=1
+xsb3 vdda vssa b3 steer b3l out dump mendac_switch weight=8
+xsb2 vdda vssa b2 steer b2l out dump mendac_switch weight=4
+xsb1 vdda vssa b1 steer b1l out dump mendac_switch weight=2
+xsb0 vdda vssa b0 steer b0l out dump mendac_switch weight=1
 
 * estimated wire loads outside the drawn array, 0.1 fF/um from the floorplan
 * cell lines: 100 um from the array's trunks to the switches
@@ -56,4 +56,6 @@ cwvbc vbc vdda 20f
 cwout out vssa 20f
 cwdump dump vssa 20f
 cwiref iref vssa 20f
+* steering line: 200 um from the bias block along the switches
+cwsteer steer vssa 20f
 .ends

@@ -1,13 +1,13 @@
 * mendac steering switch
-.subckt mendac_switch vdda vssa d en_a line out dump weight=1
+.subckt mendac_switch vdda vssa d steer line out dump weight=1
 
-* input NAND, so the cell steers to dump while en_a is low and the register keeps its code
-* Every PMOS here is 0.35 um long, because at 0.15 um each leaks 18 nA at ff_hot in power-down. With en_a low
+* input NAND, so the cell steers to dump while steer is low and the register keeps its code
+* Every PMOS here is 0.35 um long, because at 0.15 um each leaks 18 nA at ff_hot in power-down. With steer low
 * the series NMOS is off, so a floating line draws nothing while the logic supply is absent.
 xin_na dn d ns vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin_nb ns en_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_nb ns steer vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xin_pa dn d vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin_pb dn en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_pb dn steer vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbu_n dp dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbu_p dp dn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
