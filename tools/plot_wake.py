@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 VECTORS = ["i(vsense)", "v(pd)", "v(en_a)", "v(kick)", "v(ready)"]
 BEFORE = 1e-6
+AFTER = 6e-6
 FINAL_WINDOW = 0.5e-6
 
 
@@ -52,13 +53,17 @@ def main():
     shutil.copy(args.spiceinit, args.work / ".spiceinit")
     table = rerun(args.run.resolve(), args.work)
     time, current, pd, enable, kick, ready = table.T
-    final = current[time > time[-1] - FINAL_WINDOW].mean()
-    lsb = final / 255
     release = time[np.argmax(pd < pd.max() / 2)]
+
+    # Keep the first wake alone: the bench powers down again and wakes twice more
+    again = np.nonzero((time > release) & (pd > pd.max() / 2))[0]
+    end = time[again[0]] if again.size else time[-1]
+    final = current[(time > end - FINAL_WINDOW) & (time <= end)].mean()
+    lsb = final / 255
     print(f"plot_wake: final {final * 1e6:.2f} uA, pd released at {release * 1e6:.2f} us")
 
     # Show the wake from shortly before the release, on a time axis that starts at the release
-    shown = time >= release - BEFORE
+    shown = (time >= release - BEFORE) & (time <= min(end, release + AFTER))
     time_us = (time[shown] - release) * 1e6
     current, pd, enable, kick, ready = (trace[shown] for trace in (current, pd, enable, kick, ready))
 
