@@ -38,9 +38,19 @@ xstnc nst2 kickg vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xstpa steerb en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xstpb steerb en_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xstpc steerb kickg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* drives the 19 switch inputs, about 0.1 pF with their wires
-xston steer steerb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstop steer steerb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rising edge delayed
+* steer rises only once steerb has stayed low through two slow inverters, so a pulse of skew between the en_a
+* and kick flops can't reach the switches, while a fall of steer passes at once.
+xsdan steerd1 steerb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsdap steerd1 steerb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsdbn steerd2 steerd1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsdbp steerd2 steerd1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* NOR drives the 19 switch inputs, about 0.1 pF with their wires
+xsona steer steerb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsonb steer steerd2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsopa nso steerb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsopb steer steerd2 nso vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference diode, the 1 uA node
 * W/L 1 puts VGS near 0.62 V at 1 uA, so iref stays within 0.5% of 1.00 uA; 256 um2 for a 0.37% ratio sigma
@@ -62,7 +72,7 @@ xsw8 vbp en_i n8c vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * of power-down, in the wake bench over the four corners.
 xdmx pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
 xdmy pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=11.5 l=16 ad=3.34 as=3.34 pd=23.58 ps=23.58
-xdmc ndlb iref ndlb vssa sky130_fd_pr__nfet_01v8 w=3.5 l=16 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xdmc vbcgb iref vbcgb vssa sky130_fd_pr__nfet_01v8 w=3.5 l=16 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * vbp stack, 40 units and their cascodes
 xmpa na vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
@@ -109,8 +119,8 @@ xclbc vbc vbcg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * vbc release delay for the power-down entry
 * vbc, with a fifth of vbp's load, would reach vdda first and cut the cascodes while the sources still conduct,
-* which pumps the unit mid nodes above vdda. A mirror of the reference discharges about 100 fF from vdda, so
-* vbc's clamp and leg follow pd_i 1 to 3 us late, long after vbp is clamped. A wake resets the node at once.
+* which pumps the unit mid nodes above vdda. A 1/8 mirror of the reference discharges the 64 um2 MIM from vdda,
+* so vbc's clamp and leg follow pd_i 1.3 to 1.8 us late, long after vbp is clamped. A wake resets the node at once.
 xdlp ndl pd_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdls ndl pd_i ndm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdln ndm iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -121,6 +131,12 @@ xdan ndlb ndl vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xdap ndlb ndl vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdbn vbcg ndlb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdbp vbcg ndlb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* vbcgb, the inverse of vbcg, for the vbc leg's dummy
+* ndl falls slowly, so ndlb rises over about 200 ns before vbcg falls. A third inverter gives the dummy a sharp
+* edge that comes after vbcg's, so a power-down that ends on that ramp can't fire the dummy without the leg.
+xdcn vbcgb vbcg vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcp vbcgb vbcg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * line decoupling
 xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40
