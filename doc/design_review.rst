@@ -423,3 +423,76 @@ on.
      - low
      - The benches that run the clock keep a step of at most 20 ns, with a comment where the step is set.
      - The function, wake, settle, powerdown and sequencing benches.
+
+Review of the steering line and the split dummy
+-----------------------------------------------
+
+The steering line changes the interface between the bias block and the switches, so the changed plan (the
+steering gate, its order at every transition of the sequence table, the split dummy and the new benches) went to
+one reviewer who had no part in it, with the specification and nothing else. The reviewer worked the cases by
+hand and with short simulations of kit devices and the kit's buf_2, and never saw the project's netlists. The
+review ran while the first cut of the steering line was being simulated, and its findings were taken into the
+design before the sign-off run. The rows are numbered on from R46, because R42 to R45 belong to the 10-bit
+version's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R46
+     - The vbc leg's dummy on ndlb: ndl falls slowly, so ndlb rises over the last 200 ns before vbcg falls,
+       while the vbc leg waits for vbcg. A power-down that ends in that band fires part of the dummy without
+       its leg, and in a 50 ns band more than half of it, which brings back most of the error of R38.
+     - medium
+     - The dummy sits on a third inverter after vbcg (vbcgb), so its edge comes after vbcg's.
+     - Wake bench, second wake after 1 us of power-down (row wake_short_ready_error). The sweep of the
+       power-down length across the delay's edge that the review proposed was not run.
+   * - R47
+     - A charge row that integrates the net current would read negative once the cells' own 51 uA flows at
+       the kick's end, and an old pull of 1.2 pC would pass. Counting only the outflow over a long window
+       picks up the integration's ringing at low codes.
+     - medium
+     - The row counts only current that flows out of the LED node, at code 255, with gear integration, from the
+       third release for 4 us. The circuit before the steering line reads 1.35 to 1.68 pC on it, and a
+       planted fault that puts the switches back on en_a reads 1.34 pC.
+     - Row wake_led_charge and the planted fault ``tests/faults/switches_on_enable.patch``.
+   * - R48
+     - The lines end the kick at the dump clamp's level for 51 uA at every code, so they match out only when
+       out sits near that level. With the node held at 0.93 to 0.98 V by 102 uA the pull is 0.17 to 0.20 pC.
+     - medium
+     - No change to the circuit: a dump level that follows out needs a feedback amplifier. The limit is
+       stated in the datasheet with the figures of ``doc/notes/steering_line.rst`` (0.128 to 0.130 pC at 0.95
+       to 0.97 V).
+     - Probe decks recorded in ``doc/notes/steering_line.rst``; not in CI.
+   * - R49
+     - pd or rst_n during the kick with kick's clear 300 to 500 ps ahead of en_a's: steer rises to 0.82 to
+       1.55 V at ff, and the cells briefly steer to out.
+     - low
+     - steer's rising edge is delayed through two slow inverters and a NOR, so a pulse of a few ns can't pass,
+       while its fall stays direct.
+     - Skew bench at every corner (rows steer_glitch and steer_on) and the planted fault
+       ``tests/faults/steer_rise_undelayed.patch``.
+   * - R50
+     - OFF to KICK with kick 550 to 800 ps behind en_a: steer starts to rise, and the 0.16 V lines take about
+       0.5 to 0.9 pC from out at code 255. The margin rested on the delay of en_i, which the plan did not fix.
+     - low
+     - The same rising-edge delay as R49.
+     - Skew bench at every corner (row steer_glitch).
+   * - R51
+     - During a vddd ramp a flop that powers up high raises en_a once vddd passes 0.87 to 1.13 V, when the
+       keeper gives way, and steer then follows the code that the register powered up with.
+     - low
+     - No change: the flops of en_a and kick are cleared by pd, and the datasheet's rule holds pd high until
+       both supplies are in range. This is not new to the steering line.
+     - Power-up bench (row pd_logic_powerup), which ramps vddd with the kit's reset flops held clear by pd.
+   * - R52
+     - The delay node's figures in the plan and the netlist's comment did not agree: 1 uA into 100 fF falls
+       1 V in 0.1 us, not in 1.3 to 1.8 us.
+     - low
+     - The comment now names the 1/8 mirror of the reference and the 64 um2 MIM.
+     - Powerdown bench (row pd_mid_peak, with the planted fault ``tests/faults/vbc_clamp_on_enable.patch``).

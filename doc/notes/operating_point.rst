@@ -38,3 +38,18 @@ from -6.9 to +18.8 LSB to -0.6 to +25.9 LSB, and the wake went to 1.59 us (tt), 
 with the split dummy of ``doc/notes/short_power_down.rst`` in place: 35 in place of 37 move the kick's end to
 -12.1 LSB (ss_cold) and +13.7 LSB (ss_hot) but lengthen the wake at ss_cold, the worst corner, from 2.44 to
 2.56 us, so the 37 sinks stay.
+
+Between the corners
+-------------------
+The op bench binds the four locked corners. To see how much margin plain Newton has, the op bench's decks of
+the final netlist (with the steering line) were copied for tt, ss and ff at 0, 27 and 70 C and at 1.71, 1.80
+and 1.89 V, with vddd equal to vdda, and run by hand with ngspice under ``stdbuf -oL``, counting the iterations
+of each case with ``rusage totiter``. Every case converged by plain Newton, at most 82 iterations, in ngspice's
+default mode. In the HSPICE compatibility mode that signoff sets (``ngbehavior=hsa``), 105 of the 108 cases
+converged in 21 to 86 iterations, while three awake cases at ff took 105 to 231 iterations and so fell to gmin
+stepping: code 255 at 0 C and 1.80 V, code 0 at 27 C and 1.80 V, and code 255 at 70 C and 1.71 V. An earlier
+netlist of the steering line, with a plain inverter in place of the delayed NOR, needed gmin stepping at
+ss_hot itself. The count moves by tens of iterations with any small change to the netlist (removing the keeper,
+the dummies or the delay node's mirror each brought the first case down to 41 to 80), so the margin to the
+limit of 100 is not a property of one block. The row holds at the locked corners; the three points between
+them are listed in the datasheet.
