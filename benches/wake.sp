@@ -1,4 +1,4 @@
-* mendac wake-up from a settled and a short power-down, and into a driver that is on, at code 255
+* mendac wake-up from a settled and a short power-down at code 255
 
 .include include/frame.inc
 .include include/load.inc
@@ -9,27 +9,20 @@
 
 * 10 MHz sine clock, as from a crystal oscillator
 * A sine sets no breakpoints, which keeps the run three times shorter than with a pulse source. Between LED
-* pulses the host stops the clock, so the first and third wakes come after 50 us of power-down with no clock
-* edge. Each stop and restart falls on a trough.
-vclkrun clkrun 0 PWL(0 {vddd} 1075n {vddd} 1076n 0 51475n 0 51476n {vddd}
-+ 78075n {vddd} 78076n 0 128475n 0 128476n {vddd})
+* pulses the host stops the clock, so the first wake comes after 50 us of power-down with no clock edge. The
+* stop and the restart fall on a trough.
+vclkrun clkrun 0 PWL(0 {vddd} 1075n {vddd} 1076n 0 51475n 0 51476n {vddd})
 bclk clks 0 v=v(clkrun) > {vddd/2} ? {vddd/2}*(1 + sin(2*pi*10e6*time)) : 0
 
-* power-down: released at 52 us; 1 us down from 67 us with the clock running; down again from 78 us to 129 us
-vpd pds 0 PWL(0 {vddd} 52u {vddd} 52.001u 0 67u 0 67.001u {vddd} 68u {vddd} 68.001u 0
-+ 78u 0 78.001u {vddd} 129u {vddd} 129.001u 0)
-
-* second LED driver source on the LED node, on from 80 us, so the third wake meets a node held at its working
-* voltage; 51 uA with 10 MOhm, like the reference
-iled 0 led PWL(0 0 80u 0 81u 51u)
-rled led 0 10meg
+* power-down: released at 52 us, then 1 us down from 67 us with the clock running
+vpd pds 0 PWL(0 {vddd} 52u {vddd} 52.001u 0 67u 0 67.001u {vddd} 68u {vddd} 68.001u 0)
 
 .control
 option klu method=gear
-save i(vsense) v(led) v(pd) v(en_a) v(kick) v(ready) v(iref) v(vddd)
+save i(vsense) v(pd) v(en_a) v(kick) v(ready) v(iref) v(vddd)
 * The step must stay at 20 ns or less, because at 50 ns the logic misses the sine clock's edges and never
 * reaches ready.
-tran 20n 133u
+tran 20n 78u
 
 * first wake, from a settled power-down
 meas tran t_release when v(pd)={vddd/2} fall=1
@@ -61,17 +54,6 @@ let t_wake2_us = (vecmax(outside2*time) - t_release2)*1e6
 meas tran error_ready2_lsb find error2_lsb at=t_ready2
 let t_ready2_us = (t_ready2 - t_release2)*1e6
 
-* third wake, into the LED node held by the second source
-* The charge pulled from the node is the integral of the current that flows back from it into out.
-meas tran t_release3 when v(pd)={vddd/2} fall=3
-meas tran led_held avg v(led) from=128u to=129u
-meas tran led_low min v(led) from=129u to=133u
-let led_held_mv = led_held*1e3
-let led_dip_mv = (led_held - led_low)*1e3
-let pulled = -i(vsense)*(i(vsense) lt 0)*(time gt t_release3)
-meas tran q_pulled integ pulled from=129u to=133u
-let q_pulled_pc = q_pulled*1e12
-
 * 1 uA node before the release, and the waveform of the first wake for the post script
 meas tran iref_before avg v(iref) from=51u to=52u
 meas tran iref_settled avg v(iref) from=61.5u to=62u
@@ -81,6 +63,5 @@ set wr_vecnames
 wrdata wake.dat v(iref) v(en_a)
 print t_wake_us t_ready_us kick_us error_kick_lsb error_ready_lsb ifinal_ua iref_down_mv
 print t_wake2_us t_ready2_us error_ready2_lsb
-print led_held_mv led_dip_mv q_pulled_pc
 .endc
 .end

@@ -408,8 +408,8 @@ on.
      - medium
      - Every cell steers to dump through the kick, on a steering line made in the bias block from the enable
        and the kick on vdda, so the lines charge to the dump clamp's level before they join out.
-     - Wake bench: a third wake into the LED node held by a second 51 uA source at every corner, own row
-       wake_led_charge (at most 0.1 pC).
+     - wake_led bench: a wake from a settled power-down into the LED node held by a second 51 uA source at
+       every corner, own row wake_led_charge (at most 0.1 pC).
    * - R40
      - Operating point from scratch at tt with gmin and source stepping off: plain Newton fails and ngspice
        falls back to a transient operating point, 0.29 uA of vdda current off the gmin-stepped answer.
@@ -458,8 +458,8 @@ version's review.
        picks up the integration's ringing at low codes.
      - medium
      - The row counts only current that flows out of the LED node, at code 255, with gear integration, from the
-       third release for 4 us. The circuit before the steering line reads 1.35 to 1.68 pC on it, and a
-       planted fault that puts the switches back on en_a reads 1.34 pC.
+       release for 4 us. The circuit before the steering line reads 1.35 to 1.68 pC on it, and a
+       planted fault that puts the switches back on en_a reads 1.34 to 1.69 pC.
      - Row wake_led_charge and the planted fault ``tests/faults/switches_on_enable.patch``.
    * - R48
      - The lines end the kick at the dump clamp's level for 51 uA at every code, so they match out only when

@@ -4,8 +4,9 @@ Wake into an LED driver that is on
 Symptom
 -------
 A wake at code 255 into an LED node that a second 51 uA source already held at its working voltage pulled
-charge out of that node as the cells joined out. The wake bench's third wake (``signoff sim
-signoff/mendac.toml wake``, extracted array, schematic bias, switches and dump clamp, 2026-12-20) gave:
+charge out of that node as the cells joined out. A third wake added to the wake bench after 50 us of
+power-down (``signoff sim signoff/mendac.toml wake``, extracted array, schematic bias, switches and dump clamp,
+2026-12-20) gave:
 
 ========  ==================  =================  ===============
 Corner    LED node held at    Charge pulled      Dip of the node
@@ -38,9 +39,15 @@ the delay steer rose to 0.66 V and 1.60 V at ff_hot. With it the peak is 0.9 to 
 (row steer_glitch, 0.3 V allowed), and steer reaches vdda after the kick (row steer_on).
 
 With the steering line the same third wake pulls 0.012 pC (ss_cold) to 0.037 pC (ff_hot), and the node dips
-5 to 19 mV (row wake_led_charge, 0.1 pC allowed). The output now appears at the kick's end, and the first and
-second wakes are unchanged within 0.02 us. Two planted faults guard the change: the switches back on en_a
-pull 1.34 pC at ss_cold, and the NOR without its delay lets steer reach 1.31 V at ff_hot.
+5 to 19 mV. The output now appears at the kick's end, and the first and second wakes are unchanged within
+0.02 us. Two planted faults guard the change: the switches back on en_a pull 1.34 to 1.69 pC at the four
+corners, and the NOR without its delay lets steer reach 1.31 V at ff_hot.
+
+The third wake made the wake bench 133 us long and its planted fault cost four sequential runs of 150 s each
+in CI, so the case moved to a bench of its own, ``benches/wake_led.sp``. It starts in power-down, whose
+operating point is the settled state that the third wake reached after 50 us, with the logic in d_cosim, and
+wakes at 2 us. It gives the same figures, 0.012 to 0.036 pC (row wake_led_charge, 0.1 pC allowed), in 6 us of
+transient.
 
 Limit
 -----

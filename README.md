@@ -12,7 +12,9 @@ each column. The 19 decoded lines come straight from flops, and every cell steer
 pfet_01v8_lvt pair whose gates cross low, so the line never loses its path. At wake a kick branch adds diodes
 at the same current density as the bias diode to the two bias lines for a set number of clock cycles. The core
 is biased only while the logic drives its enable en_a high, and a keeper on the vdda side holds en_a low
-otherwise, so a logic supply that is absent or still ramping leaves the core powered down.
+otherwise, so a logic supply that is absent or still ramping leaves the core powered down. The switches follow
+a steering line that the bias block makes from en_a and kick, so every cell steers to dump in power-down and
+through the kick, and its line charges to the dump clamp's level before it joins out.
 
 ## Block diagram
 
@@ -23,10 +25,10 @@ otherwise, so a logic supply that is absent or still ramping leaves the core pow
         | mendac_bias|------------->| mendac_array |  | mendac_ctrl (SV)  |
         | 1:8 mirror |   en_a, kick | 16x16 units  |  | register, decode, |
         | kick, clamp|<-----+       | + dummy ring |  | wake sequencer    |
-        +------------+      |       +------+-------+  +--+----------------+
-                            |         19 cell lines      | th[15:1] b[3:0]
-                            |       +------v-------+     | en_a kick ready
-                            +-------| 19 x         |<----+
+        +-----+------+      |       +------+-------+  +--+----------------+
+              | steer       |         19 cell lines      | th[15:1] b[3:0]
+              |             |       +------v-------+     | en_a kick ready
+              +-------------+------>| 19 x         |<----+
                                     | mendac_switch|----> out (to the LED driver)
                                     +------+-------+
                                            +----> dump -> mendac_dump (diode clamp)
@@ -34,9 +36,9 @@ otherwise, so a logic supply that is absent or still ramping leaves the core pow
 
 | Block | File | Contents |
 |---|---|---|
-| mendac_bias | spice/mendac_bias.spice | NMOS diode on iref and x8 leg into the 40-unit cascode diode (vbp), both with lvt cascodes that hold their drains at one voltage, vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps with a delay that releases vbc after vbp, charge-cancelling dummies, MIM on vbp and vbc, the enable's keeper and the kick's gate |
+| mendac_bias | spice/mendac_bias.spice | NMOS diode on iref and x8 leg into the 40-unit cascode diode (vbp), both with lvt cascodes that hold their drains at one voltage, vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps with a delay that releases vbc after vbp, charge-cancelling dummies that follow their legs, MIM on vbp and vbc, the enable's keeper, the kick's gate and the steering line |
 | mendac_array | spice/mendac_array.spice | 255 units and the spare, each a pfet_01v8 source (W 1 um, L 9 um) and cascode of its own, the dummy ring and a substrate ring on vssa. Written by tools/make_array.py and drawn by tools/draw_array.py |
-| mendac_switch | spice/mendac_switch.spice | lvt steering pair with low-crossing drivers, and a NAND at the input that steers to dump while en_a is low; width scales with the cell's weight |
+| mendac_switch | spice/mendac_switch.spice | lvt steering pair with low-crossing drivers, and a NAND at the input that steers to dump while steer is low; width scales with the cell's weight |
 | mendac_dump | spice/mendac_dump.spice | NMOS diode clamp on the dump node, sized like the LED load |
 | mendac_core | spice/mendac_core.spice | analog top, with the estimated loads of the wires outside the array in one marked group |
 | mendac_ctrl | logic/mendac_ctrl.sv | code register, binary-to-thermometer decode, wake sequencer |
@@ -56,13 +58,14 @@ otherwise, so a logic supply that is absent or still ramping leaves the core pow
 | ready | out | high once the output has settled after a wake |
 
 The sequencer holds OFF (en_a low) until pd has been low for two clock edges, then asserts kick for
-KICK_CYCLES (10) cycles, waits SETTLE_CYCLES (24) cycles and raises ready, 3.5 to 3.6 us after pd falls at
-10 MHz. A load updates the 19 lines at the next clock edge in every state, so a code written in power-down is the
+KICK_CYCLES (10) cycles, waits SETTLE_CYCLES (24) cycles and raises ready, (1 + KICK_CYCLES + SETTLE_CYCLES)
+clock periods after the first edge that follows pd's fall, which is 3.5 to 3.6 us at 10 MHz. The output stays
+at zero through the kick and steps to the code when the kick ends. A load updates the 19 lines at the next clock edge in every state, so a code written in power-down is the
 one that wakes. Hold pd high until both vdda and vddd are in range: with vddd up first and pd low, the logic
 reaches READY before vdda is up, and that vdda gets no kick.
 
-When pd rises, en_a falls and steers every cell to dump at once, so the output stops within a few hundred nanoseconds
-while the register keeps its code. vbp is clamped to vdda at once, and vbc follows through a delay of 1.3 to
+When pd rises, en_a falls and the steering line steers every cell to dump at once, so the output stops within a
+few hundred nanoseconds while the register keeps its code. vbp is clamped to vdda at once, and vbc follows through a delay of 1.3 to
 1.8 us, so the cascodes stay on until the unit sources are off and no unit's inner node is pumped above vdda. A
 wake releases both lines together.
 

@@ -9,7 +9,9 @@ The four MSBs drive 15 unary cells of 16 unit sources, and the four LSBs drive b
 units. The 255 units and one spare sit in a 16 by 16 array placed as a Latin square, so that linear and pure
 quadratic gradients cancel in every cell. Each cell steers its current to out or to a dump clamp through a
 pfet_01v8_lvt pair. A kick branch speeds up the bias lines at wake. The analog core is biased only while the
-logic drives its enable high, so the macro stays powered down while the logic supply is absent or ramping.
+logic drives its enable high, so the macro stays powered down while the logic supply is absent or ramping. The
+cells steer to dump in power-down and through the kick, so their lines reach the dump clamp's level before they
+join out.
 
 ## Block diagram
 
@@ -20,10 +22,10 @@ logic drives its enable high, so the macro stays powered down while the logic su
         | mendac_bias|------------->| mendac_array |  | mendac_ctrl (SV)  |
         | 1:8 mirror |   en_a, kick | 16x16 units  |  | register, decode, |
         | kick, clamp|<-----+       | + dummy ring |  | wake sequencer    |
-        +------------+      |       +------+-------+  +--+----------------+
-                            |         19 cell lines      | th[15:1] b[3:0]
-                            |       +------v-------+     | en_a kick ready
-                            +-------| 19 x         |<----+
+        +-----+------+      |       +------+-------+  +--+----------------+
+              | steer       |         19 cell lines      | th[15:1] b[3:0]
+              |             |       +------v-------+     | en_a kick ready
+              +-------------+------>| 19 x         |<----+
                                     | mendac_switch|----> out (to the LED driver)
                                     +------+-------+
                                            +----> dump -> mendac_dump (diode clamp)
@@ -140,8 +142,8 @@ takes the last time that the output is outside 1 LSB.
 
 ## Power-down entry
 
-When pd rises, en_a falls and steers every cell to dump at once, without a clock, and the register keeps its
-code. vbp is clamped to vdda at once, and vbc follows through a delay of 1.3 to 1.8 us
+When pd rises, en_a falls and the steering line steers every cell to dump at once, without a clock, and the
+register keeps its code. vbp is clamped to vdda at once, and vbc follows through a delay of 1.3 to 1.8 us
 (doc/notes/power_down_entry.rst), so the cascodes stay on until the unit sources are off and no unit's inner node
 is pumped above vdda. The output current falls under 0.1 LSB within 0.17 us at every corner. In power-down the
 iref diode keeps conducting the reference, which does not come from vdda, and vdda draws under 7 nA (run S,
