@@ -459,7 +459,8 @@ version's review.
      - medium
      - The row counts only current that flows out of the LED node, at code 255, with gear integration, from the
        release for 4 us. The circuit before the steering line reads 1.35 to 1.68 pC on it, and a
-       planted fault that puts the switches back on en_a reads 1.34 to 1.69 pC.
+       planted fault that puts the switches back on en_a reads 1.47 to 1.86 pC in the wake_led bench (CI run of
+       commit 22c369a).
      - Row wake_led_charge and the planted fault ``tests/faults/switches_on_enable.patch``.
    * - R48
      - The lines end the kick at the dump clamp's level for 51 uA at every code, so they match out only when

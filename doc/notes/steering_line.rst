@@ -40,14 +40,15 @@ the delay steer rose to 0.66 V and 1.60 V at ff_hot. With it the peak is 0.9 to 
 
 With the steering line the same third wake pulls 0.012 pC (ss_cold) to 0.037 pC (ff_hot), and the node dips
 5 to 19 mV. The output now appears at the kick's end, and the first and second wakes are unchanged within
-0.02 us. Two planted faults guard the change: the switches back on en_a pull 1.34 to 1.69 pC at the four
-corners, and the NOR without its delay lets steer reach 1.31 V at ff_hot.
+0.02 us.
 
 The third wake made the wake bench 133 us long and its planted fault cost four sequential runs of 150 s each
 in CI, so the case moved to a bench of its own, ``benches/wake_led.sp``. It starts in power-down, whose
 operating point is the settled state that the third wake reached after 50 us, with the logic in d_cosim, and
 wakes at 2 us. It gives the same figures, 0.012 to 0.036 pC (row wake_led_charge, 0.1 pC allowed), in 6 us of
-transient.
+transient. Two planted faults guard the change: with the switches back on en_a this bench reads 1.47 to 1.86
+pC at the four corners, and with the NOR's delay left out the skew bench reads 0.64 to 1.31 V on steer (CI run
+of commit 22c369a).
 
 Limit
 -----

@@ -71,8 +71,8 @@ wake releases both lines together.
 
 ## Results
 
-The figures below come from `signoff run signoff/mendac.toml` in the CI run of 2026-12-20 on a clean clone of
-commit e5e0242, whose verdict was SIGNOFF PASS. In that run the array is the extracted layout (Magic,
+The figures below come from `signoff run signoff/mendac.toml` in the CI run of 2026-12-21 on a clean clone of
+commit 22c369a, whose verdict was SIGNOFF PASS. In that run the array is the extracted layout (Magic,
 capacitance only) and the bias, switches, dump clamp and LED load are schematic, with junction areas and the
 estimated loads of the wires outside the array, and the logic runs in d_cosim. The model_agree row compares the
 Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the OpenROAD flow.
@@ -84,27 +84,32 @@ that corner.
 |---|---|---|---|---|
 | function_tt | 0 checks missed | 0 | (tt only) | function |
 | function | 0 checks missed | 0 | 0 at every corner | function |
-| dnl | ±0.5 LSB | 0.091 to 0.207 LSB over 10 samples | 0.215 LSB, ss_cold sample 10 | linearity |
-| inl | ±1.0 LSB | 0.142 to 0.349 LSB over 10 samples | 0.360 LSB, ss_cold sample 1 | linearity |
-| dnl_stretch (stretch) | ±0.25 LSB | 0.207 LSB | 0.215 LSB, ss_cold sample 10 | linearity |
+| dnl | ±0.5 LSB | 0.110 to 0.202 LSB over 10 samples | 0.210 LSB, ss_cold sample 10 | linearity |
+| inl | ±1.0 LSB | 0.092 to 0.343 LSB over 10 samples | 0.356 LSB, ss_cold sample 5 | linearity |
+| dnl_stretch (stretch) | ±0.25 LSB | 0.202 LSB | 0.210 LSB, ss_cold sample 10 | linearity |
 | full_scale | 49.47 to 52.53 uA | 50.97 uA | 50.78 uA (ss_cold) to 51.11 uA (ff_hot) | fullscale |
-| full_scale_mismatch (own row) | 49.47 to 52.53 uA | 50.71 to 51.48 uA | 50.50 uA (ss_cold) to 51.58 uA (ff_hot sample 10) | linearity |
+| full_scale_mismatch (own row) | 49.47 to 52.53 uA | 50.73 to 51.24 uA | 50.53 uA (ss_cold sample 5) to 51.34 uA (ff_hot sample 6) | linearity |
 | rout_step | 0.25 LSB at ss_cold | | 0.014 LSB | rout |
 | rout | 18 MOhm at ss_cold | | 280 MOhm | rout |
 | rout_ss_hot (own row) | 18 MOhm at ss_hot | | 243 MOhm | rout |
-| wake | 5 us | 1.36 us | 2.43 us (ff_hot) | wake |
-| wake_ready_error (own row) | ±1 LSB | -0.0004 LSB | -0.39 LSB (ss_hot) to +0.35 LSB (ff_hot) | wake |
-| pd_current | 200 nA at ff_hot | | 6.8 nA | powerdown |
+| wake | 5 us | 1.59 us | 2.43 us (ss_cold) | wake |
+| wake_ready_error (own row) | ±1 LSB | -0.08 LSB | -0.43 LSB (ss_hot) to +0.22 LSB (ff_hot) | wake |
+| wake_short_ready_error (own row) | ±1 LSB | +0.004 LSB | -0.21 LSB (ss_hot) to +0.14 LSB (ff_hot) | wake |
+| wake_led_charge (own row) | 0.1 pC | 0.022 pC | 0.036 pC (ff_hot) | wake_led |
+| pd_current | 200 nA at ff_hot | | 6.9 nA | powerdown |
 | pd_out_tail (own row) | 1 us | 0.15 us | 0.17 us (ss_hot) | powerdown |
-| pd_mid_peak (own row) | vdda + 100 mV | vdda + 0.006 mV | vdda + 0.006 mV (tt) | powerdown |
-| pd_no_logic_supply (own row) | 200 nA | 13.9 nA | 15.9 nA (ff_hot) | sequencing |
+| pd_mid_peak (own row) | vdda + 100 mV | vdda + 0.005 mV | vdda + 0.005 mV (tt) | powerdown |
+| pd_no_logic_supply (own row) | 200 nA | 13.8 nA | 15.9 nA (ff_hot) | sequencing |
 | pd_logic_powerup (own row) | 20 nA | 0.03 nA | 0.04 nA (ff_hot) | powerup |
-| supply | 130 uA at tt | 64.4 uA | (tt only) | supply |
+| steer_glitch (own row) | 0.3 V | 1.3 mV | 1.4 mV (ff_hot) | skew |
+| steer_on (own row) | at least 1.5 V | 1.80 V | 1.71 V (ss_cold, ss_hot) | skew |
+| op_plain_newton (own row) | 0 points | 0 | 0 at every corner | op |
+| supply | 130 uA at tt | 64.5 uA | (tt only) | supply |
 | settle_stretch (stretch) | 200 ns | 104 ns | 129 ns (ss_hot) | settle |
-| bias_load (own row) | 30 pF | 24.6 pF | 25.4 pF (ss_cold) | biasload |
+| bias_load (own row) | 30 pF | 24.7 pF | 25.4 pF (ss_cold) | biasload |
 | model_agree | 0.15 LSB at tt | 0.00043 to 0.00044 LSB over 3 samples | (tt only) | model |
 | cell_weight (own row) | 0.5 LSB | 0.00001 LSB | 0.00001 LSB | cells |
-| logic_bench | 0 checks failed | 0 of 47282 | (one run) | logic |
+| logic_bench | 0 checks failed | 0 | (one run) | logic |
 | logic_reset | 0 unknown outputs | 0 | (one run) | logic |
 | flow_setup | 0 ns | 66.38 ns | slow and fast libraries, 5% derate | flow |
 | flow_hold | 0 ns | 0.145 ns | slow and fast libraries, 5% derate | flow |
@@ -112,13 +117,21 @@ that corner.
 
 The linearity rows hold over ten fixed-seed mismatch samples at each corner. `signoff sim signoff/mendac.toml
 linearity --corner tt` repeats the ten samples at tt. The plot shows the transfer curve, DNL and INL of sample
-1, the one with the largest INL at tt (`make plots` draws it from that run's sweep). The kit draws
-mismatch per instance in netlist order, and the enable removed 38 devices from the switches and added some to
-the bias block, so every unit drew again: the samples differ from those of earlier runs, and the worst DNL moved
-from 0.189 to 0.215 LSB with no change to the array.
+5, the one with the largest INL at tt (`make plots` draws it from that run's sweep). The kit draws
+mismatch per instance in netlist order, and the steering line and the split dummy added devices to the bias
+block, so every unit drew again: the samples differ from those of earlier runs, and the worst DNL moved from
+0.215 to 0.210 LSB with no change to the array.
 
-The wake bench starts from 50 us of power-down with the clock stopped, so its figures are those of a wake
-between LED pulses (doc/notes/settled_wake.rst). The powerdown bench now starts powered down, because the logic
+The wake bench starts from 50 us of power-down with the clock stopped, so its first wake is one between LED
+pulses (doc/notes/settled_wake.rst). After 15 us awake it powers down for 1 us with the clock running and
+wakes again, which the vbc leg's own dummy keeps within 0.21 LSB when ready rises
+(doc/notes/short_power_down.rst). The wake_led bench wakes from a settled power-down into an LED node that a
+second 51 uA source holds at its working voltage (0.81 to 0.85 V), and the steering line keeps the charge
+pulled from it at 0.036 pC or less, against 1.35 to 1.68 pC before (doc/notes/steering_line.rst). A node held
+higher, at 0.95 to 0.97 V, loses 0.13 pC, which the datasheet states as a limit. The skew bench drives en_a and
+kick 1 ns apart in both orders at a wake and at a pd during the kick, and steer stays within 1.4 mV of ground.
+The op bench solves codes 0 and 255, awake and in power-down, from scratch by plain Newton at every corner
+(doc/notes/operating_point.rst). The powerdown bench now starts powered down, because the logic
 and Verilator start at 0 and en_a low is power-down, so the unit mid nodes rest at vdda before the first wake,
 and pd_mid_peak reads that rest level. No mid node rises above it at the power-down entry.
 
@@ -127,17 +140,18 @@ deck, which then sweeps every code, and runs the Verilog-A model with them into 
 review). Over 2000 seeds drawn from the measured unit sigma, the model's DNL and INL spread is recorded in
 doc/spread.rst (`make spread`, outside CI).
 
-Three planted faults were caught in the same run: the circuit fault tests/faults/vbc_clamp_on_enable.patch by
+Five planted faults were caught in the same run: the circuit fault tests/faults/vbc_clamp_on_enable.patch by
 pd_mid_peak (the mid node 510 to 624 mV above vdda at the four corners), the circuit fault
 tests/faults/core_binary_lines_reversed.patch, which moves the model's binary cell currents, by cell_weight (7.0
-LSB at every corner), and the logic fault tests/faults/ctrl_decode_off_by_one.patch by logic_bench (5233 checks
-failed).
+LSB at every corner), the circuit fault tests/faults/switches_on_enable.patch by wake_led_charge (1.47 to 1.86
+pC), the circuit fault tests/faults/steer_rise_undelayed.patch by steer_glitch (0.64 to 1.31 V), and the logic
+fault tests/faults/ctrl_decode_off_by_one.patch by logic_bench (5233 checks failed).
 
-![Transfer curve, DNL and INL at tt, mismatch sample 1, extracted array](doc/linearity_tt.png)
+![Transfer curve, DNL and INL at tt, mismatch sample 5, extracted array](doc/linearity_tt.png)
 
 Every bench was also run once at eleven crossed corners of process, supply, temperature, passives and a
 logic supply apart from vdda, outside CI, and met every row there (doc/crossed_corners.rst). Those runs were made
-before the fail-safe enable and the settled wake, and were not repeated for them.
+before the fail-safe enable, the settled wake and the steering line, and were not repeated for them.
 
 ## Layout
 
@@ -212,33 +226,37 @@ figure in 17 minutes on 2026-12-20.
 
 | Bench | What it does | Run time at tt |
 |---|---|---|
-| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake; prints errors | 242 to 255 s |
-| linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py) | 53 to 99 s a sample |
-| fullscale | code 255 into the load | 6 to 9 s |
-| rout | code 255, LED node forced to 0.2 and 1.0 V | 7 s (ss_cold) |
-| wake | code 255 loaded in power-down, 50 us of power-down with the clock stopped, pd released; prints t_wake_us, the error at the end of the kick and when ready rises, and the 1 uA node's step and time constant (benches/wake_post.py) | 95 to 98 s |
-| powerdown | pd raised at code 255; time until out is under 0.1 LSB, charge into out, peak of two unit mid nodes, and vdda current 20 to 25 us after pd | 95 to 116 s |
-| supply | vdda current at code 255 | 10 s |
-| settle | 0 to 255 step through the register, settling to 0.5 LSB, and vbp's excursion | 90 to 100 s |
-| biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 16 to 30 s |
-| sequencing | vdda up with vddd at 0 V, pd high and then low; vddd ramping 10 us after vdda with pd high; a wake; vddd switched off while awake; vdda switched off and on with pd high, then a wake; prints vdda's current in each case | 294 to 311 s |
-| powerup | vddd ramping with pd high, en_a and kick from the kit's reset flop at transistor level, every code line high; peak output and vdda current | 31 to 39 s |
-| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; prints inl_diff_lsb (benches/model.py) | 147 to 299 s a sample |
-| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner; prints each cell's error against its weight | 22 to 51 s |
-| logic | Icarus: self-checking testbench of mendac_ctrl against a reference model of the sequence table, and the reset test (benches/logic.py) | 2 s |
-| flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 231 s |
-| array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 40 s |
+| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake; prints errors | 178 to 188 s |
+| linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py) | 35 to 87 s a sample |
+| fullscale | code 255 into the load | 5 to 6 s |
+| rout | code 255, LED node forced to 0.2 and 1.0 V | 5 to 6 s |
+| wake | code 255 loaded in power-down, 50 us of power-down with the clock stopped, pd released; prints t_wake_us, the error 100 ns after the kick and when ready rises, and the 1 uA node's step and time constant (benches/wake_post.py); then after 15 us awake 1 us of power-down with the clock running and a second wake, judged alike | 116 to 120 s |
+| wake_led | from a settled power-down, a wake at code 255 into the LED node held at its working voltage by a second 51 uA source; prints the charge pulled from the node and its dip | 26 to 30 s |
+| powerdown | pd raised at code 255; time until out is under 0.1 LSB, charge into out, peak of two unit mid nodes, and vdda current 20 to 25 us after pd | 71 to 81 s |
+| supply | vdda current at code 255 | 5 s |
+| settle | 0 to 255 step through the register, settling to 0.5 LSB, and vbp's excursion | 71 to 73 s |
+| biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 11 to 19 s |
+| sequencing | vdda up with vddd at 0 V, pd high and then low; vddd ramping 10 us after vdda with pd high; a wake; vddd switched off while awake; vdda switched off and on with pd high, then a wake; prints vdda's current in each case | 210 to 220 s |
+| powerup | vddd ramping with pd high, en_a and kick from the kit's reset flop at transistor level, every code line high; peak output and vdda current | 22 to 24 s |
+| skew | en_a and kick driven 1 ns apart in both orders at a wake and at a pd during the kick; peak of the steering line, and its level after the kick | 80 to 87 s |
+| op | operating point from scratch at codes 255 and 0, awake and in power-down, each after a reset; counts the cases that needed gmin stepping, source stepping or a transient operating point (benches/op_post.py) | 11 to 12 s |
+| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; prints inl_diff_lsb (benches/model.py) | 81 to 121 s a sample |
+| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner; prints each cell's error against its weight | 7 to 19 s |
+| logic | Icarus: self-checking testbench of mendac_ctrl against a reference model of the sequence table, and the reset test (benches/logic.py) | 1 s |
+| flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 146 s |
+| array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 5 to 6 s |
 
-The run times are those of each run folder of the CI run of commit e5e0242, with up to eight runs side by side,
-over every corner and sample, except array_fullscale's, which comes from an earlier run. In signoff's HSPICE
+The run times are those of each run folder of the CI run of commit 22c369a, from the first to the last file
+written in it, with up to eight runs side by side, over every corner and sample. In signoff's HSPICE
 compatibility a .dc sweep solves every code from scratch, which plain Newton can't do on these netlists, so the
 linearity deck and the model bench clear that mode once the netlist is read and step each code from the one
 before (doc/notes/sweep_convergence.rst). A linearity sample took 140 to 470 s before.
 
-The last CI run, `.ci/run` on a clean clone of commit e5e0242 with an empty HOME and nothing beside it, passed in
-21 min 31 s on 8 cores and 130 CPU-minutes, of which `make check` took 1288 s. It gave SIGNOFF PASS for
-signoff/array.toml and for signoff/mendac.toml (25 of 25 rows and 3 of 3 faults) and an empty `signoff/pending`.
-The CI runs before it took 27 min 16 s (commit c62ec52) and 30 min 27 s (commit c7c2d1a).
+The last CI run, `.ci/run` on a clean clone of commit 22c369a with an empty HOME and a copy of shared/ beside
+it, passed in 18 min 58 s on 8 cores and 113 CPU-minutes (`/usr/bin/time`: 6639 s user, 155 s sys), of which
+`make check` took 1135 s. It gave SIGNOFF PASS for signoff/array.toml and for signoff/mendac.toml (30 of 30 rows
+and 5 of 5 faults) and an empty `signoff/pending`. The CI runs before it took 21 min 31 s (commit e5e0242) and
+27 min 16 s (commit c62ec52).
 
 ## Design notes
 

@@ -68,42 +68,51 @@ Magic (capacitance only), with the bias, switches, dump clamp and LED load as sc
 estimated wire loads, and the logic in d_cosim. The array is the only drawn block. "Model" means the Verilog-A
 model or its Python equations. The runs are:
 
-- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit e5e0242, 2026-12-20, verdict
+- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit 22c369a, 2026-12-21, verdict
   SIGNOFF PASS.
 - A: `signoff run signoff/array.toml` in the same CI run, verdict SIGNOFF PASS.
 - P: `python3 tools/spread.py --no-sim --seeds 2000 --samples 8` on the eight transistor samples that `make spread`
-  ran on 2026-12-20 (doc/spread.rst), before the fail-safe enable changed the netlist's order and so every
-  unit's mismatch draw.
+  ran on 2026-12-20 (doc/spread.rst), before the fail-safe enable and the steering line changed the netlist's
+  order and so every unit's mismatch draw.
+- D: probe decks run by hand on 2026-12-20 from copies of the op bench and of a short wake deck, recorded in
+  doc/notes/operating_point.rst and doc/notes/steering_line.rst, on the netlist of run S.
 - L: `make layout` on 2026-12-20 (tools/draw_array.py).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 8 | | bits | | |
-| LSB | endpoint fit, 40 mismatch samples | 198.1 | 198.9 to 201.9 | 202.3 | nA | extracted | S |
+| LSB | endpoint fit, 40 mismatch samples | 198.2 | 198.9 to 200.9 | 201.3 | nA | extracted | S |
 | Full-scale current | code 255, nominal | 50.78 | 50.97 | 51.11 | uA | extracted | S |
-| Full-scale current | code 255, 40 mismatch samples | 50.50 | | 51.58 | uA | extracted | S |
+| Full-scale current | code 255, 40 mismatch samples | 50.53 | | 51.34 | uA | extracted | S |
 | Zero-scale current | code 0, 40 mismatch samples | 0.028 | 0.031 | 0.036 | nA | extracted | S |
-| DNL, absolute, worst code | 40 mismatch samples | 0.081 | 0.091 to 0.207 | 0.215 | LSB | extracted | S |
-| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.127 | 0.142 to 0.349 | 0.360 | LSB | extracted | S |
+| DNL, absolute, worst code | 40 mismatch samples | 0.098 | 0.110 to 0.202 | 0.210 | LSB | extracted | S |
+| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.082 | 0.092 to 0.343 | 0.356 | LSB | extracted | S |
 | DNL, absolute, worst code | 2000 seeds, unit sigma 1.58% from 8 transistor samples | | 0.166 mean | 0.344 | LSB | model | P |
 | INL, absolute, worst code | 2000 seeds, as above | | 0.222 mean | 0.496 | LSB | model | P |
 | Output resistance | code 255, out 0.2 to 1.0 V | 243 (ss_hot) | | | MOhm | extracted | S |
 | Output current change | code 255, out 0.2 to 1.0 V, ss_cold | | 0.014 | | LSB | extracted | S |
-| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 1.36 | 1.36 | 2.43 | us | extracted | S |
-| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 3.507 | 3.516 | 3.523 | us | extracted | S |
-| Output error when ready rises | code 255, after 50 us of power-down | -0.39 | -0.0004 | +0.35 | LSB | extracted | S |
-| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 104.1 | 104.1 | 129.4 | ns | extracted | S |
-| Supply current of vdda | code 255 | | 64.4 | | uA | extracted | S |
-| Supply current of vdda | power-down, 20 to 25 us after pd | 4.7 | 5.4 | 6.8 | nA | extracted | S |
-| Supply current of vdda | vddd at 0 V, pd high | 12.5 | 13.9 | 15.9 | nA | extracted | S |
+| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 1.59 | 1.59 | 2.43 | us | extracted | S |
+| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 3.507 | 3.511 | 3.519 | us | extracted | S |
+| Output error when ready rises | code 255, after 50 us of power-down | -0.43 | -0.08 | +0.22 | LSB | extracted | S |
+| Wake time to +-1 LSB | code 255, after 15 us awake and 1 us of power-down, clock running | 1.70 | 1.70 | 2.16 | us | extracted | S |
+| Output error when ready rises | code 255, after 15 us awake and 1 us of power-down | -0.21 | +0.004 | +0.14 | LSB | extracted | S |
+| Charge pulled from the LED node | code 255, from a settled power-down, node held at 0.81 to 0.85 V by a second 51 uA source | 0.012 | 0.022 | 0.036 | pC | extracted | S |
+| Dip of the LED node | as above | 5.0 | 10.4 | 19.3 | mV | extracted | S |
+| Charge pulled from the LED node | code 255, node held at 0.95 to 0.97 V by a second 102 uA source, ss_cold and ff_hot | 0.128 | | 0.130 | pC | extracted | D |
+| Steering line, peak | en_a and kick 1 ns apart in either order, at a wake and at pd during the kick | 0.9 | 1.3 | 1.4 | mV | extracted | S |
+| Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 0 | of 4 | extracted | S |
+| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 103.9 | 104.5 | 129.0 | ns | extracted | S |
+| Supply current of vdda | code 255 | | 64.5 | | uA | extracted | S |
+| Supply current of vdda | power-down, 20 to 25 us after pd | 4.7 | 5.4 | 6.9 | nA | extracted | S |
+| Supply current of vdda | vddd at 0 V, pd high | 12.4 | 13.8 | 15.9 | nA | extracted | S |
 | Supply current of vdda | vddd switched off while awake, 20 us later | 4.9 | 5.6 | 6.8 | nA | extracted | S |
 | Supply current of vdda, peak | vdda ramping 0 to its level in 2 us, pd high | 3.8 | 4.1 | 4.9 | uA | extracted | S |
 | Output current, peak | vddd ramping 0 to its level in 10 us, pd high, code lines high | 0.028 | 0.032 | 0.036 | nA | extracted | S |
 | Output current in power-down | 20 to 25 us after pd | 0.12 | 0.13 | 0.15 | nA | extracted | S |
-| Output below 0.1 LSB after pd rises | code 255 | 0.141 | 0.148 | 0.169 | us | extracted | S |
-| Charge into out after pd rises | code 255, to 25 us | 0.117 | 0.117 | 0.132 | pC | extracted | S |
-| Peak of a unit mid node, relative to vdda | from power-down through a wake and power-down | -0.19 | +0.006 | +0.006 | mV | extracted | S |
-| Bias line capacitance, larger of vbp and vbc | kick on and off | 23.8 | 24.6 | 25.4 | pF | extracted | S |
+| Output below 0.1 LSB after pd rises | code 255 | 0.138 | 0.146 | 0.170 | us | extracted | S |
+| Charge into out after pd rises | code 255, to 25 us | 0.148 | 0.148 | 0.172 | pC | extracted | S |
+| Peak of a unit mid node, relative to vdda | from power-down through a wake and power-down | -0.19 | +0.005 | +0.005 | mV | extracted | S |
+| Bias line capacitance, larger of vbp and vbc | kick on and off | 23.9 | 24.7 | 25.4 | pF | extracted | S |
 | Model INL against transistor INL | tt, 3 mismatch samples, same deck and seed | 0.00043 | | 0.00044 | LSB | model and extracted | S |
 | Array area | drawn, with the dummy and substrate rings | | 0.0297 | | mm2 | layout | L |
 
@@ -128,17 +137,27 @@ bias lines for KICK_CYCLES cycles, waits SETTLE_CYCLES cycles and raises ready.
 A load updates the 19 decoded lines at the next clock edge in every state, so you can write the code while the
 macro is powered down and it wakes at that code. ready rises (1 + KICK_CYCLES + SETTLE_CYCLES) clock periods
 after the first clock edge that follows pd falling, so with the defaults of 10 and 24 at 10 MHz it rises 3.5 to
-3.6 us after pd falls. Between LED pulses the macro sits in power-down for milliseconds, often with the clock
-stopped, and from such a settled power-down the output is within 1 LSB of its final value 1.36 us (tt) to 2.43
-us (ff_hot) after pd falls, and within -0.39 to +0.35 LSB when ready rises. The error at the end of the kick is
--6.9 LSB (ss_cold) to +18.8 LSB (ss_hot) (run S, wake bench, with pd falling 4 ns before a clock edge, which gives
-the earliest ready).
+3.6 us after pd falls. Every cell steers to dump through the kick, so the output stays at zero until the kick
+ends and then steps to the code. Between LED pulses the macro sits in power-down for milliseconds, often with
+the clock stopped, and from such a settled power-down the output is within 1 LSB of its final value 1.59 us (tt)
+to 2.43 us (ss_cold) after pd falls, and within -0.43 to +0.22 LSB when ready rises. The error 100 ns after the
+kick ends is -0.9 LSB (ss_cold) to +19.2 LSB (ss_hot). After 15 us awake and a power-down of 1 us, shorter than
+the vbc delay, the output is within 1 LSB after 1.70 to 2.16 us and within -0.21 to +0.14 LSB when ready rises
+(run S, wake bench, with pd falling 4 ns before a clock edge, which gives the earliest ready).
+
+Through the kick the cell lines charge to the dump clamp's level, which is about the level of out at the same
+current, so a wake into an LED node that another source already holds near 0.81 to 0.85 V (51 uA) pulls at most
+0.036 pC from it and dips it by 19 mV or less (run S, wake_led bench). The lines reach the level of the full 51 uA
+at every code, so a node held higher loses more: at 0.95 to 0.97 V (102 uA) the charge is 0.128 to 0.130 pC and
+the dip 50 to 71 mV at code 255 (run D).
 
 ![Wake at code 255 after 50 us of power-down, tt, extracted array](wake_tt.png)
 
-The plot comes from the wake bench of run S at tt, rerun with its waveforms written (`make plots`). The spike at
-about 0.1 us comes as en_a rises and the switches turn from dump to out. The wake row counts it, because it
-takes the last time that the output is outside 1 LSB.
+The plot comes from the wake bench of run S at tt, rerun with its waveforms written (`make plots`), and shows
+the first wake. The output steps up when the kick ends, about 1.1 us after pd falls, as the switches turn from
+dump to out. The spike there, 1.29 mA at its peak and 0.65 pC above the final current, is the cell lines' charge
+at the dump clamp's level flowing into an LED node that a driver which is off leaves near ground, and it
+brings that node toward its working level.
 
 ## Power-down entry
 
@@ -160,9 +179,9 @@ comes up later gets no kick. After vdda comes up with pd held high, a wake meets
 
 ## Transfer curve
 
-![Transfer curve, DNL and INL at tt, mismatch sample 1, extracted array](linearity_tt.png)
+![Transfer curve, DNL and INL at tt, mismatch sample 5, extracted array](linearity_tt.png)
 
-The plot shows mismatch sample 1 at tt, the sample with the largest INL at tt in run S (linearity bench,
+The plot shows mismatch sample 5 at tt, the sample with the largest INL at tt in run S (linearity bench,
 `make plots`).
 
 ## Model
@@ -240,8 +259,18 @@ section describes the drawing.
   does not count.
 - Noise and supply rejection are not simulated yet. ngspice devices are silent in transient.
 - Corners beyond the four above were run once, outside CI, at eleven crossed corners (doc/crossed_corners.rst),
-  before the fail-safe enable and the settled wake. They were not repeated for those, and the sequencing and
-  power-up benches have not run there. The linearity bench was not part of the final crossed runs.
+  before the fail-safe enable, the settled wake and the steering line. They were not repeated for those, and the
+  sequencing, power-up, wake_led, skew and op benches have not run there. The linearity bench was not part of
+  the final crossed runs.
+- The operating point converges by plain Newton at the four corners. Between them, at tt, ss and ff over 0 to
+  70 C and 1.71 to 1.89 V, it converged in every case in ngspice's default mode, while in the HSPICE
+  compatibility mode three awake cases at ff (code 255 at 0 C and 1.80 V, code 0 at 27 C and 1.80 V, code 255
+  at 70 C and 1.71 V) took 105 to 231 iterations, over ngspice's default limit of 100, and fell to gmin
+  stepping (run D).
+- The charge row holds for an LED node near the level that 51 uA sets. The lines can't follow a node held
+  higher (run D above).
+- The skew bench drives en_a and kick 1 ns apart. The skew of the drawn logic's flops is not extracted. The
+  wake after a power-down that ends within a few hundred ns of the vbc delay's edge was not swept.
 - The sequencing bench models the logic's supply only in the buffers that drive the core: the d_cosim logic keeps
   its state while vddd is at 0 V. The power-up bench covers the enable's and the kick's flops at transistor
   level.
