@@ -2,26 +2,17 @@
 """Linearity figures of the code sweep"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tools.run_folder import input_path  # noqa: E402
 from tools.linearity import LinearityError, analyse, read_sweep  # noqa: E402
 
 CODES = 256
 SWEEP_FILE = "linearity.dat"
-
-
-def sweep_path(argument):
-    if argument:
-        return Path(argument)
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if not run_folder:
-        raise LinearityError("no sweep file given and SIGNOFF_DIR is not set")
-    return Path(run_folder) / SWEEP_FILE
 
 
 def figures(result):
@@ -56,7 +47,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        path = sweep_path(arguments.sweep)
+        path = input_path(arguments.sweep, SWEEP_FILE, LinearityError)
         print(f"linearity: reading {path}", file=sys.stderr)
         result = analyse(read_sweep(path, points=CODES))
     except LinearityError as error:

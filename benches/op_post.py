@@ -2,26 +2,17 @@
 """Count the operating points that plain Newton did not solve"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tools.run_folder import input_path  # noqa: E402
 from tools.op_log import OpLogError, read_cases, stepped  # noqa: E402
 
 LOG_FILE = "run.log"
 CASES = ("code 255, awake", "code 0, awake", "code 255, power-down", "code 0, power-down")
-
-
-def log_path(argument):
-    if argument:
-        return Path(argument)
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if not run_folder:
-        raise OpLogError("no log given and SIGNOFF_DIR is not set")
-    return Path(run_folder) / LOG_FILE
 
 
 def main():
@@ -30,7 +21,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        path = log_path(arguments.log)
+        path = input_path(arguments.log, LOG_FILE, OpLogError)
         print(f"op: reading {path}", file=sys.stderr)
         cases = read_cases(path, CASES)
     except OpLogError as error:

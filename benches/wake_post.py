@@ -2,25 +2,16 @@
 """Step of the 1 uA node at the wake and its time constant"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tools.run_folder import input_path  # noqa: E402
 from tools.wake import WakeError, first_wake, node_step, offset_at, read_waveform, rise_time  # noqa: E402
 
 WAVEFORM_FILE = "wake.dat"
-
-
-def waveform_path(argument):
-    if argument:
-        return Path(argument)
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if not run_folder:
-        raise WakeError("no waveform file given and SIGNOFF_DIR is not set")
-    return Path(run_folder) / WAVEFORM_FILE
 
 
 def main():
@@ -30,7 +21,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        path = waveform_path(arguments.waveform)
+        path = input_path(arguments.waveform, WAVEFORM_FILE, WakeError)
         print(f"wake: reading {path}", file=sys.stderr)
         table = read_waveform(path)
         time, iref, enable = table[:, 0], table[:, 1], table[:, 2]
