@@ -67,8 +67,8 @@ xsw8 vbp en_i n8c vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * charge-cancelling dummies of the switched legs
 * At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while a
 * dummy's channel forms as its source and drain fall. Each dummy follows its own legs: xdmx and xdmy the x8 leg
-* and the kick reference on pd_i, xdmc the vbc leg on ndlb, which stays low through a power-down shorter than
-* the vbc delay, as does the vbc leg. The total was set after a settled power-down and xdmc's share after 1 us
+* and the kick reference on pd_i, xdmc the vbc leg on vbcgb, which stays low through a power-down shorter than
+* the vbc delay, as the vbc leg stays on. The total was set after a settled power-down and xdmc's share after 1 us
 * of power-down, in the wake bench over the four corners.
 xdmx pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=2 mult=2
 xdmy pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=11.5 l=16 ad=3.34 as=3.34 pd=23.58 ps=23.58
@@ -85,6 +85,7 @@ xswc vbc vbcg nc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmpc vbc vbc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick reference, 1 uA, so that the kick sinks hang from a node of their own
+* No cascode here: with an lvt cascode on iref, plain Newton from scratch fell into a limit cycle in this chain.
 xmnk nk0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xswk nkp en_i nk0 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpkr nkp nkp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
