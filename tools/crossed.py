@@ -15,8 +15,8 @@ LIMITS = ROOT / "signoff" / "mendac.limits.toml"
 OUT = ROOT / "build" / "crossed"
 CONFIG_PATH = OUT / "crossed.toml"
 # The linearity rows are judged over mismatch at the locked corners, so a nominal sweep is left out here
-BENCHES = ("function", "fullscale", "rout", "wake", "wake_led", "powerdown", "supply", "settle", "biasload", "sequencing", "powerup",
-           "skew", "op")
+BENCHES = ("function", "fullscale", "rout", "wake", "wake_led", "powerdown", "supply", "settle", "biasload",
+           "sequencing", "powerup", "skew", "op")
 
 # name, process, vdda, temperature, res and cap, vddd
 CROSSINGS = (
