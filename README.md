@@ -253,11 +253,12 @@ compatibility a .dc sweep solves every code from scratch, which plain Newton can
 linearity deck and the model bench clear that mode once the netlist is read and step each code from the one
 before (doc/notes/sweep_convergence.rst). A linearity sample took 140 to 470 s before.
 
-The last CI run, `.ci/run` on a clean clone of commit 22c369a with an empty HOME and a copy of shared/ beside
-it, passed in 18 min 58 s on 8 cores and 113 CPU-minutes (`/usr/bin/time`: 6639 s user, 155 s sys), of which
-`make check` took 1135 s. It gave SIGNOFF PASS for signoff/array.toml and for signoff/mendac.toml (30 of 30 rows
-and 5 of 5 faults) and an empty `signoff/pending`. The CI runs before it took 21 min 31 s (commit e5e0242) and
-27 min 16 s (commit c62ec52).
+The last CI run, `.ci/run` on a clean clone of commit 7242d27 with an empty HOME and a copy of shared/ beside
+it, passed in 22 min 20 s on 8 cores and 133 CPU-minutes (`/usr/bin/time`: 7799 s user, 190 s sys), of which
+`make check` took 1338 s. It gave SIGNOFF PASS for signoff/array.toml and for signoff/mendac.toml (30 of 30 rows
+and 5 of 5 faults) and an empty `signoff/pending`. The run of commit 22c369a, whose figures this README quotes,
+took 18 min 58 s and 113 CPU-minutes with the same verdicts, and the CI runs before it took 21 min 31 s (commit
+e5e0242) and 27 min 16 s (commit c62ec52).
 
 ## Design notes
 
