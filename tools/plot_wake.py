@@ -55,7 +55,8 @@ def main():
     time, current, pd, enable, kick, ready = table.T
     release = time[np.argmax(pd < pd.max() / 2)]
 
-    # Keep the first wake alone: the bench powers down again and wakes twice more
+    # Keep the first wake alone: the bench powers down again and wakes once more
+    # The window ends where pd rises, because the output starts to fall before en_a crosses its half level.
     again = np.nonzero((time > release) & (pd > pd.max() / 2))[0]
     end = time[again[0]] if again.size else time[-1]
     final = current[(time > end - FINAL_WINDOW) & (time <= end)].mean()
