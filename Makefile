@@ -91,12 +91,13 @@ logic:
 flow:
 	$(PYTHON) flow/run_flow.py
 
-# Draw cell currents over many seeds from the measured unit sigma, outside CI (doc/spread.rst)
+# Draw cell currents of both ranges over many seeds from the measured unit sigmas, outside CI (doc/spread.rst)
 SPREAD_SEEDS   ?= 2000
 SPREAD_SAMPLES ?= 8
+SPREAD_JOBS    ?= 4
 
 spread: all
-	$(PYTHON) tools/spread.py --seeds $(SPREAD_SEEDS) --samples $(SPREAD_SAMPLES) \
+	$(PYTHON) tools/spread.py --seeds $(SPREAD_SEEDS) --samples $(SPREAD_SAMPLES) --jobs $(SPREAD_JOBS) \
 		--plot doc/spread.png --record doc/spread.rst
 
 # Draw the datasheet's plots from the last sign-off run of signoff/mendac.toml

@@ -13,6 +13,7 @@
 vcode code 0 255
 ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
+vhalf ctl_half 0 0
 
 * solve the point once, in .control alone
 * A .op card in batch mode would be solved again by run and would print every device's parameters.

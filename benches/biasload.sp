@@ -7,6 +7,7 @@
 vcode code 0 255
 ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
+vhalf ctl_half 0 0
 
 * probe each line with a small-signal current
 * The load seen through the unit cascodes grows toward low frequency, so each line is swept from 1 kHz to

@@ -7,6 +7,9 @@
 vcode code 0 0
 ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
+* range: 0 for 51.0 uA, 1 for 25.5 uA
+.param half=0
+vhalf ctl_half 0 {half*vddd}
 
 * Tighten the tolerances, because the default reltol leaves about 50 nA of error at full scale. KLU cuts
 * the sweep time by half against the default solver.

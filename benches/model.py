@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: cell currents from one transistor deck, then the model against its sweep"""
+"""Model bench: cell currents of both ranges from one transistor deck, then the model against its sweep"""
 
 import argparse
 import os
@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools.linearity import LinearityError, analyse  # noqa: E402
-from tools.model import CELLS, CODES, WEIGHTS, ModelError, read_table, unit_sigma  # noqa: E402
+from tools.model import (CELLS, CODES, WEIGHTS, ModelError, half_range, named_half, read_table,  # noqa: E402
+                         unit_sigma)
 
 BENCH = ROOT / "benches" / "model"
 CORE = ROOT / "spice" / "mendac_core.spice"
@@ -94,13 +95,16 @@ def sweep_control(start, table):
 
 
 def take_cells(folder, header, netlist):
-    """Cell currents and output conductance, with the next gmin factor wherever a point fails."""
+    """Cell currents and output conductance of the full range, then of the half range, with the next gmin factor
+    wherever a point fails."""
     control = (BENCH / "cells.ctl").read_text()
     for attempt, factor in enumerate(GMIN_FACTORS, start=1):
         errors = run_deck(folder, f"cells_{attempt}", transistor_deck(header, netlist, factor, control))
         if not errors:
             return (read_table(folder / "onehot.dat", rows=len(CELLS) + 1, columns=2),
-                    read_table(folder / "gout.dat", rows=len(FORCED), columns=1))
+                    read_table(folder / "gout.dat", rows=len(FORCED), columns=1),
+                    read_table(folder / "half_onehot.dat", rows=len(CELLS) + 1, columns=2),
+                    read_table(folder / "half_gout.dat", rows=len(FORCED), columns=1))
         log(f"cells with gmin factor {factor} failed: {'; '.join(errors[:2])}")
     raise ModelError("the cell currents failed at every gmin factor")
 
@@ -181,6 +185,13 @@ def cell_parameters(onehot, forced):
     return parameters
 
 
+def both_ranges(onehot, forced, half_onehot, half_forced):
+    """Parameters of both ranges: the full range's under i_ names, gout and izero, the half range's under h_ names."""
+    parameters = cell_parameters(onehot, forced)
+    parameters.update(named_half(cell_parameters(half_onehot, half_forced)))
+    return parameters
+
+
 def weight_errors(parameters):
     """Each cell's current in LSB of the full-scale fit, less its weight."""
     lsb = sum(parameters[f"i_{name}"] for name in CELLS) / sum(WEIGHTS.values())
@@ -209,10 +220,20 @@ def cell_figures(parameters):
     ]
 
 
+def range_figures(parameters):
+    """The cell figures of the full range, then those of the half range under names beginning with half_, and the
+    half range's share of the full range's cell current."""
+    half = half_range(parameters)
+    ratio = sum(half[f"i_{name}"] for name in CELLS) / sum(parameters[f"i_{name}"] for name in CELLS)
+    return (cell_figures(parameters) + [(f"half_{name}", value) for name, value in cell_figures(half)]
+            + [("half_ratio", ratio)])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", action="store_true",
-                        help="take the cell currents and output conductance only, with no sweep and no model")
+                        help="take the cell currents and output conductance of both ranges only, with no "
+                             "sweep and no model")
     arguments = parser.parse_args()
 
     try:
@@ -230,13 +251,13 @@ def main():
         (folder / "core_probe.spice").write_text(probed_core(CORE.read_text()))
 
         # Take the cell currents and sweep the codes on one netlist and one seed
-        onehot, forced = take_cells(folder, header, netlist)
-        parameters = cell_parameters(onehot, forced)
+        onehot, forced, half_onehot, half_forced = take_cells(folder, header, netlist)
+        parameters = both_ranges(onehot, forced, half_onehot, half_forced)
         with open(folder / "parameters.txt", "w") as stream:
             for name, value in parameters.items():
                 stream.write(f"{name} {value:.12e}\n")
         if arguments.cells:
-            print_figures(cell_figures(parameters))
+            print_figures(range_figures(parameters))
             return 0
         sweep = sweep_codes(folder, header, netlist)
 
@@ -246,6 +267,7 @@ def main():
             raise ModelError(f"ngspice failed on model.sp: {'; '.join(errors[:3])}")
         model_onehot = read_table(folder / "model_onehot.dat", rows=len(CELLS) + 1, columns=1)[:, 0]
         model_sweep = read_table(folder / "model_sweep.dat", rows=CODES, columns=1)[:, 0]
+        model_half_onehot = read_table(folder / "model_half_onehot.dat", rows=len(CELLS) + 1, columns=1)[:, 0]
 
         transistors = analyse(sweep)
         model = analyse(model_sweep)
@@ -264,7 +286,9 @@ def main():
         ("unit_sigma_pct", unit_sigma([parameters]) * 100),
         ("ifs_ua", sweep[-1] * 1e6),
         ("lsb_na", transistors.lsb * 1e9),
-    ] + cell_figures(parameters))
+        ("half_onehot_diff_na", np.max(np.abs(model_half_onehot - half_onehot[:, 0])) * 1e9),
+        ("half_unit_sigma_pct", unit_sigma([half_range(parameters)]) * 100),
+    ] + range_figures(parameters))
     return 0
 
 

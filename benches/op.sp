@@ -8,6 +8,9 @@
 vcode code 0 {op_code}
 ven ctl_en 0 {op_enable*vddd}
 vkick ctl_kick 0 0
+* range: 0 for 51.0 uA, 1 for 25.5 uA
+.param half=0
+vhalf ctl_half 0 {half*vddd}
 
 * solve each case from scratch
 * reset reads the circuit again with the new parameters, so every op starts from no solution. ngspice notes gmin

@@ -5,6 +5,9 @@
 .include include/cosim.inc
 
 * reset and code 255
+
+* range: 0 for 51.0 uA, 1 for 25.5 uA
+.param half=0
 .include include/code255.inc
 
 * 10 MHz sine clock

@@ -38,6 +38,7 @@ bb0 db0 0 v=v(vddd)
 bb1 db1 0 v=v(vddd)
 bb2 db2 0 v=v(vddd)
 bb3 db3 0 v=v(vddd)
+bhalf dhalf 0 v=v(vddd)
 xbth1 dth1 0 0 vddd vddd th1 sky130_fd_sc_hd__buf_2
 xbth2 dth2 0 0 vddd vddd th2 sky130_fd_sc_hd__buf_2
 xbth3 dth3 0 0 vddd vddd th3 sky130_fd_sc_hd__buf_2
@@ -57,6 +58,7 @@ xbb0 db0 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
 xbb1 db1 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
 xbb2 db2 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
 xbb3 db3 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
+xbhalf dhalf 0 0 vddd vddd half_a sky130_fd_sc_hd__buf_2
 
 .control
 option klu method=gear

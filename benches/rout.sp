@@ -7,6 +7,9 @@
 vcode code 0 255
 ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
+* range: 0 for 51.0 uA, 1 for 25.5 uA
+.param half=0
+vhalf ctl_half 0 {half*vddd}
 
 * force the LED load's node, so that vsense still reads the DAC current alone
 vforce led 0 0.6

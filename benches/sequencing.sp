@@ -25,6 +25,7 @@ vcode3 codes3 0 {vddd}
 vcode2 codes2 0 {vddd}
 vcode1 codes1 0 {vddd}
 vcode0 codes0 0 {vddd}
+vhalfs halfs 0 0
 vload loads 0 PWL(0 0 400n 0 401n {vddd} 500n {vddd} 501n 0 57.8u 0 57.801u {vddd} 57.9u {vddd} 57.901u 0)
 
 * pd: high until a wake at 25 us, high again at 55 us, and a last wake at 80 us

@@ -17,6 +17,7 @@ vcode3 codes3 0 PWL(0 0 4950n 0 4951n {vddd})
 vcode2 codes2 0 PWL(0 0 4950n 0 4951n {vddd})
 vcode1 codes1 0 PWL(0 0 4950n 0 4951n {vddd})
 vcode0 codes0 0 PWL(0 0 4950n 0 4951n {vddd})
+vhalfs halfs 0 0
 vload loads 0 PWL(0 0 400n 0 401n {vddd} 500n {vddd} 501n 0 4950n 0 4951n {vddd} 5050n {vddd} 5051n 0)
 vpd pds 0 PWL(0 {vddd} 0.5u {vddd} 0.501u 0)
 

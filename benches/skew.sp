@@ -13,6 +13,7 @@ ven ctl_en 0 PWL(0 0 0.5u 0 0.5002u {vddd} 1.5u {vddd} 1.5002u 0 2u 0 2.0002u {v
 + 3.001u 0 3.0012u {vddd} 3.5u {vddd} 3.5002u 0)
 vkick ctl_kick 0 PWL(0 0 0.501u 0 0.5012u {vddd} 1u {vddd} 1.0002u 0 2u 0 2.0002u {vddd} 2.5u {vddd} 2.5002u 0
 + 3u 0 3.0002u {vddd} 3.501u {vddd} 3.5012u 0)
+vhalf ctl_half 0 0
 
 .control
 option klu method=gear

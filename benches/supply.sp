@@ -7,6 +7,7 @@
 vcode code 0 255
 ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
+vhalf ctl_half 0 0
 
 .control
 op

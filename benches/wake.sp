@@ -5,6 +5,9 @@
 .include include/cosim.inc
 
 * reset, then code 255 loaded in power-down
+
+* range: 0 for 51.0 uA, 1 for 25.5 uA
+.param half=0
 .include include/code255.inc
 
 * 10 MHz sine clock, as from a crystal oscillator

@@ -325,7 +325,7 @@ Review of the half range and the operating point from scratch
 The plan gained a second full-scale range of 25.5 uA, set by a core line half_a, and a target that the operating
 point converges from scratch in plain Newton. One reviewer who had no part in the plan read the specification,
 the amended plan and the landed netlists, worked the cases by hand and ran two short simulations. Rows R33 to
-R36 are the half range, which is not built yet, so no bench covers them so far.
+R36 are the half range, which was built after the review (doc/notes/half_range.rst).
 
 .. list-table::
    :header-rows: 1
@@ -344,30 +344,32 @@ R36 are the half range, which is not built yet, so no bench covers them so far.
      - The four units are steered from vbp to vdda, never opened, so all eight leave triode at every wake in
        both ranges. Both steering switches sit in series with the power-down switch, and the dummy is sized
        again after the operating-point fix.
-     - Not built yet: the half range's wake bench at every corner, own rows on the wake and the error when
-       ready rises.
+     - Wake bench with half_a high at every corner, rows wake_half, wake_half_ready_error and
+       wake_half_short_ready_error. The dummies set for the full range after the operating-point fix hold in
+       the half range unchanged.
    * - R34
      - Half range with the kick sinks halved and a 1.0 us kick: 22.5 uA slews vbp 1.2 V through 25 pF in
        about 1.3 us, so the kick ends mid-slew and about 1.2 LSB is left when ready rises.
      - high
      - The kick's diode stays whole and its sinks halve, and a second count KICK_CYCLES_HALF (about 18) is
        selected by half_a, so ready rises at about 4.3 us.
-     - Not built yet: the half range's wake bench at every corner; the logic bench checks both counts.
+     - Wake bench with half_a high at every corner (18 of the 37 sinks, KICK_CYCLES_HALF 18); the logic
+       bench checks both counts, and the function bench measures the 18-cycle kick.
    * - R35
      - A range written while awake applies the code at once and the range only at the next wake, so the
        output shows 40.0 uA in place of 20.0 uA, with ready high, for the rest of the pulse.
      - medium
      - While awake, a load that changes the range is held whole, code and range together, until the next
        wake. A load that keeps the range applies at once.
-     - Not built yet: the function bench (both loads while awake, with the output current checked) and the
-       logic bench.
+     - Function bench (both loads while awake, with the output current checked, in both directions of the
+       range), logic bench, planted logic fault ctrl_range_at_once.
    * - R36
      - CI budget: ten half-range linearity samples a corner, the half-range wake, the op bench and a model
        row add 56 to 95 CPU-minutes, 31 to 37 minutes of wall time in all.
      - medium
      - Two half-range linearity samples a corner. The half range's spread over many seeds comes from the
        model at its measured unit sigma.
-     - Not built yet: the CI log records wall and CPU time once the half range is in.
+     - The CI log's wall and CPU time, recorded in the README.
    * - R37
      - The datasheet and row R28 said ready rises (11 + KICK_CYCLES + SETTLE_CYCLES) periods after the first
        edge. mendac_ctrl gives (1 + KICK_CYCLES + SETTLE_CYCLES), 35 periods, which matches the measured

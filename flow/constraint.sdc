@@ -12,10 +12,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.05 [all_outputs]
 
 # Synchronous inputs
-# code and load are synchronous to clk. The sender's clock-to-output and wiring may take 30 ns, and no
-# minimum is credited, so hold is checked against the bare clock edge.
-set_input_delay -clock clk -max 30 [get_ports {code[*] load}]
-set_input_delay -clock clk -min 0 [get_ports {code[*] load}]
+# code, half_scale and load are synchronous to clk. The sender's clock-to-output and wiring may take 30 ns,
+# and no minimum is credited, so hold is checked against the bare clock edge.
+set_input_delay -clock clk -max 30 [get_ports {code[*] half_scale load}]
+set_input_delay -clock clk -min 0 [get_ports {code[*] half_scale load}]
 
 # Asynchronous inputs
 # pd and rst_n set or clear flops directly. The synchroniser makes their release safe for the sequencer, but

@@ -1,5 +1,5 @@
 * mendac bias
-.subckt mendac_bias vdda vssa iref en_a kick vbp vbc steer
+.subckt mendac_bias vdda vssa iref en_a kick half_a vbp vbc steer
 
 * enable input and its keeper
 * en_a comes from the logic on vddd. While it sits below the inverter's threshold the keeper holds it at
@@ -21,6 +21,16 @@ xkkpa kickb kick vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24
 xkkpb kickb en_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xkki_n kick_i kickb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkki_p kick_i kickb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* range gated by the enable
+* half_i steers four of the x8 leg's units to vdda and halves the kick sinks. It is gated by the raw enable, as
+* kickg is, so a floating half_a draws nothing in power-down, and it has settled before en_i closes the legs.
+xhgna halfg half_a nhg vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhgnb nhg en_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhgpa halfg half_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhgpb halfg en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhi_n half_i halfg vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhi_p half_i halfg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * steering line, high only while en_a is high and kick is low
 * Every cell steers to dump while steer is low, so through the kick the cell lines charge to the dump clamp's
@@ -59,10 +69,19 @@ xsopb steer steerd2 nso vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 
 xmcr iref iref dref vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xmnr dref iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
-* x8 leg into the vbp stack, opened at its drain in power-down
-xmn8 n8 iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=8 mult=8
-xmc8 n8c iref n8 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=8 mult=8
-xsw8 vbp en_i n8c vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* x8 leg into the vbp stack, two halves of four units, opened at their drains in power-down
+* In the half range the second half is steered to vdda, not opened, so both halves leave triode at every wake and
+* give the 1 uA node the charge that its dummies cancel. The lvt cascodes hold both halves' drains at dref, so the
+* few mV across the second half's extra switch never reach the mirror. Every switch here is 2 um: the first half's
+* at 1 um, with the pair's on-resistance, sent plain Newton from scratch to gmin stepping at ss_cold.
+xmn8a n8a iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=4 mult=4
+xmc8a n8ca iref n8a vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=4 mult=4
+xsw8a vbp en_i n8ca vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn8b n8b iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=4 mult=4
+xmc8b n8cb iref n8b vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=4 mult=4
+xsw8b n8s en_i n8cb vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh8f vbp halfg n8s vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh8h vdda half_i n8s vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * charge-cancelling dummies of the switched legs
 * At wake the legs leave triode and lose about a third of their channel charge to the 1 uA node, while a
@@ -102,8 +121,12 @@ xtkpp kd kickb vbp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * weak clamp, so it never fights the gate before kd is cut from vbp
 xclkd kd kick_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 37 sinks, set in the wake bench at the four corners, leave -6 LSB (ss_cold) to +19 LSB (ss_hot) at the kick end
-xmnks nkv nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37 mult=37
+* The half range keeps 18 of them, so the whole kick diode aims at the units' 100 nA.
+xmnks nkv nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18
 xswkv vbp kick_i nkv vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnkf nkf nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19
+xswkf nkfs kick_i nkf vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshkf vbp halfg nkfs vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbc kick: 5 x the vbc diode
 xmpkc kc kc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5

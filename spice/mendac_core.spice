@@ -1,7 +1,7 @@
 * mendac analog core
-.subckt mendac_core vdda vssa iref out en_a kick th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3
+.subckt mendac_core vdda vssa iref out en_a kick half_a th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3
 
-xbias vdda vssa iref en_a kick vbp vbc steer mendac_bias
+xbias vdda vssa iref en_a kick half_a vbp vbc steer mendac_bias
 xarray vdda vssa vbp vbc u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 b3l b2l b1l b0l dump mendac_array
 xdump dump vssa mendac_dump
 

@@ -18,6 +18,9 @@ CONFIG_PATH = OUT / "crossed.toml"
 BENCHES = ("function", "fullscale", "rout", "wake", "wake_led", "powerdown", "supply", "settle", "biasload",
            "sequencing", "powerup", "skew", "op")
 
+# Rows of benches that take the range but have no half-range row of their own, run again with half_a high
+HALF_COPIES = ("pd_out_tail", "pd_mid_peak", "pd_current", "wake_led_charge")
+
 # name, process, vdda, temperature, res and cap, vddd
 CROSSINGS = (
     ("ss_hv_cold", "ss", 1.89, 0, "high", 1.89),
@@ -50,14 +53,25 @@ def unrestricted(text):
     return text
 
 
+def half_copy(text, name):
+    """A copy of row name, renamed name_half and run with half_a high."""
+    match = re.search(rf'^\[\[spec\]\]\nname = "{name}"\n.*?(?=\n\n|\n#|\Z)', text, flags=re.M | re.S)
+    if match is None:
+        raise SystemExit(f"crossed: row {name} is not in {CONFIG.relative_to(ROOT)} or its limits")
+    block = match.group(0).replace(f'name = "{name}"', f'name = "{name}_half"')
+    return block + "\nat = {half = 1}"
+
+
 def write_config(path):
-    """The locked rows and the project's benches and rows, at the crossed corners alone."""
+    """The locked rows and the project's benches and rows, at the crossed corners alone, with the rows of
+    HALF_COPIES again in the half range."""
     limits = unrestricted(LIMITS.read_text())
     limits = re.sub(r"\[\[corner\]\].*?(?=\n# Main function)", "", limits, flags=re.S)
     limits += "\n" + "\n\n".join(corner_block(*crossing) for crossing in CROSSINGS) + "\n"
     (path.parent / "crossed.limits.toml").write_text(limits)
     config = unrestricted(CONFIG.read_text())
     config = config.replace('include = "signoff/mendac.limits.toml"', 'include = "build/crossed/crossed.limits.toml"')
+    config += "\n# Half-range copies\n" + "\n\n".join(half_copy(config + limits, name) for name in HALF_COPIES) + "\n"
     path.write_text(config)
 
 

@@ -10,6 +10,9 @@ CELLS = [f"th{k}" for k in range(1, 16)] + ["b0", "b1", "b2", "b3"]
 WEIGHTS = {**{f"th{k}": 16 for k in range(1, 16)}, "b0": 1, "b1": 2, "b2": 4, "b3": 8}
 CODES = 256
 
+# The half range's parameters, and the full range's names that transfer() reads them under
+HALF = {**{f"h_{name}": f"i_{name}" for name in CELLS + ["spare"]}, "h_gout": "gout", "h_izero": "izero"}
+
 
 class ModelError(ValueError):
     """A parameter set or sweep table that the model cannot use."""
@@ -24,11 +27,31 @@ def lines_on(code):
     return cells
 
 
-def transfer(parameters, vout=None):
+def half_range(parameters):
+    """The half range's parameters (h_th1 ... h_izero) under the full range's names, with vref."""
+    missing = [name for name in HALF if name not in parameters]
+    if missing:
+        raise ModelError(f"parameters lack {', '.join(missing)} of the half range")
+    selected = {full: parameters[half] for half, full in HALF.items()}
+    if "vref" in parameters:
+        selected["vref"] = parameters["vref"]
+    return selected
+
+
+def named_half(parameters):
+    """A set taken in the half range, renamed from the full range's names to the h_ names; vref keeps its name."""
+    names = {full: half for half, full in HALF.items()}
+    return {names.get(name, name): value for name, value in parameters.items()}
+
+
+def transfer(parameters, vout=None, half=False):
     """Output current of every code: izero plus the cells on, each with its share of the output conductance.
 
-    vout is the output voltage of each code (default: vref, where the cell currents were taken).
+    vout is the output voltage of each code (default: vref, where the cell currents were taken). With half set,
+    the h_ parameters give the currents.
     """
+    if half:
+        parameters = half_range(parameters)
     missing = [f"i_{name}" for name in CELLS if f"i_{name}" not in parameters]
     if missing:
         raise ModelError(f"parameters lack {', '.join(missing)}")

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""DNL and INL spread over many seeds, from the unit sigma of the model bench's transistor runs"""
+"""DNL and INL spread of both ranges over many seeds, from the unit sigma of the model bench's transistor runs"""
 
 import argparse
 import datetime
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,21 +15,38 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools.linearity import analyse  # noqa: E402
-from tools.model import ModelError, draw_cells, read_parameters, transfer, unit_sigma  # noqa: E402
+from tools.model import ModelError, draw_cells, half_range, read_parameters, transfer, unit_sigma  # noqa: E402
 
 CONFIG = "signoff/mendac.toml"
 RUNS = ROOT / "build" / "spread"
 SEED = 20261220
 UNIT_CURRENT = 200e-9
+HALF_UNIT_CURRENT = 100e-9
+MINIMUM_SAMPLES = 3
 
 
-def measure(samples, folder, simulate=True):
+@dataclass
+class Range:
+    """One range's unit sigma, where it came from, and the worst DNL and INL of each seed."""
+
+    name: str
+    title: str
+    unit_current: float
+    sigma: float
+    source: str
+    dnl: np.ndarray = None
+    inl: np.ndarray = None
+
+
+def measure(samples, folder, simulate=True, jobs=None):
     """Run the model bench at tt over the mismatch samples. Return the parameters of every sample that took its
-    cell currents, and signoff's lines on the runs that failed."""
+    cell currents, those of the half range under the full range's names, and the lines on the runs that failed."""
     failures = []
     if simulate:
         command = ["signoff", "sim", CONFIG, "model", "--corner", "tt", "--samples", str(samples),
                    "--out", str(folder)]
+        if jobs:
+            command += ["-j", str(jobs)]
         print("spread: " + " ".join(command), file=sys.stderr, flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         sys.stderr.write(result.stdout + result.stderr)
@@ -37,25 +55,34 @@ def measure(samples, folder, simulate=True):
     if not log.is_file():
         raise ModelError(f"{log} is missing: run the transistor samples first")
     failures = [line.strip() for line in log.read_text().splitlines() if re.search(r"\d+ of \d+ runs failed", line)]
-    measured = []
+
+    # Read each sample's parameters, and its half range where it has one
+    full, half = [], []
     for sample in range(1, samples + 1):
         path = folder / "spec" / "model" / f"tt_sample_{sample}" / "parameters.txt"
-        if path.is_file():
-            measured.append(read_parameters(path))
-        else:
+        if not path.is_file():
             failures.append(f"tt sample {sample} has no cell currents")
-    if len(measured) < 3:
-        raise ModelError(f"only {len(measured)} of {samples} samples took their cell currents")
-    return measured, failures
+            continue
+        parameters = read_parameters(path)
+        full.append(parameters)
+        try:
+            half.append(half_range(parameters))
+        except ModelError as error:
+            failures.append(f"tt sample {sample} has no half-range cell currents: {error}")
+
+    for name, measured in (("full", full), ("half", half)):
+        if len(measured) < MINIMUM_SAMPLES:
+            raise ModelError(f"only {len(measured)} of {samples} samples took their {name}-range cell currents")
+    return full, half, failures
 
 
-def spread(sigma, seeds, seed=SEED):
-    """Worst DNL and INL of each seed, with every unit drawn at relative spread sigma."""
+def spread(sigma, seeds, unit_current=UNIT_CURRENT, seed=SEED):
+    """Worst DNL and INL of each seed, with every unit of unit_current drawn at relative spread sigma."""
     rng = np.random.default_rng(seed)
     dnl = np.empty(seeds)
     inl = np.empty(seeds)
     for index in range(seeds):
-        result = analyse(transfer(draw_cells(rng, UNIT_CURRENT, sigma)))
+        result = analyse(transfer(draw_cells(rng, unit_current, sigma)))
         dnl[index] = abs(result.dnl_worst)
         inl[index] = abs(result.inl_worst)
     return dnl, inl
@@ -70,8 +97,8 @@ def rows(dnl, inl):
     return header, body
 
 
-def record(path, command, sigma, source, seeds, dnl, inl, plot_path, failures=(), reused=False):
-    """Write the spread, with the command that made it, as a reStructuredText page."""
+def table(dnl, inl):
+    """The rows as a reStructuredText simple table."""
     header, body = rows(dnl, inl)
     widths = [max(len(row[k]) for row in [header] + body) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -79,28 +106,39 @@ def record(path, command, sigma, source, seeds, dnl, inl, plot_path, failures=()
     def line(row):
         return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
 
-    failing = {name: np.flatnonzero(values > limit) for name, values, limit in (("DNL", dnl, 0.5), ("INL", inl, 1.0))}
+    return [rule, line(header), rule, *[line(row) for row in body], rule]
+
+
+def record(path, command, ranges, seeds, plot_path, failures=(), reused=False):
+    """Write the spread of each range, with the command that made it, as a reStructuredText page."""
     text = [".. Generated by tools/spread.py (make spread); edit the generator, not this file.", "",
             "DNL and INL spread of the model", "===============================", "",
-            f"``{command}`` ran on {datetime.date.today().isoformat()}. It took a unit sigma of "
-            f"{sigma * 100:.3f}% ({source}), then drew every unit of the 19 cells from it for {seeds} seeds "
-            f"(numpy default_rng, seed {SEED}), and took DNL and INL of each seed by endpoint fit with the model's "
-            "equations (tools/model.py, which tests/test_model.py holds to the Verilog-A model on one seed). "
-            "The figures are model figures: units are independent Gaussian draws, with no gradient and no "
-            "output conductance.", "",
-            rule, line(header), rule, *[line(row) for row in body], rule, ""]
-    for name, seeds_over in failing.items():
-        if seeds_over.size:
-            listed = ", ".join(str(seed) for seed in seeds_over[:20])
-            text.append(f"{name} failed its limit in {seeds_over.size} seeds (the first ones: {listed}).")
-        else:
-            text.append(f"No seed failed the {name} limit.")
-    text.append("")
+            f"``{command}`` ran on {datetime.date.today().isoformat()}. For each range it took a unit sigma from "
+            "the model bench's transistor samples (the extracted array, with the schematics of the other cells), "
+            f"then drew every unit of the 19 cells from it for {seeds} seeds (numpy "
+            f"default_rng, seed {SEED}), and took DNL and INL of each seed by endpoint fit with the model's equations "
+            "(tools/model.py, which tests/test_model.py holds to the Verilog-A model on one seed in both ranges). "
+            "Both ranges draw from the same seed, so a seed's units take the same normal draws in both, scaled to "
+            "each range's sigma. The figures are model figures: units are independent Gaussian draws, with no "
+            "gradient and no output conductance. DNL and INL are in each range's own LSB.", ""]
+    for spread_range in ranges:
+        heading = f"{spread_range.title}, {spread_range.unit_current * 1e9:.0f} nA LSB"
+        text += [heading, "-" * len(heading), "",
+                 f"Unit sigma {spread_range.sigma * 100:.3f}% ({spread_range.source}).", "",
+                 *table(spread_range.dnl, spread_range.inl), ""]
+        for name, values, limit in (("DNL", spread_range.dnl, 0.5), ("INL", spread_range.inl, 1.0)):
+            over = np.flatnonzero(values > limit)
+            if over.size:
+                listed = ", ".join(str(seed) for seed in over[:20])
+                text.append(f"{name} failed its limit in {over.size} seeds (the first ones: {listed}).")
+            else:
+                text.append(f"No seed failed the {name} limit.")
+        text.append("")
     if reused:
         text += ["The transistor samples were not run again: they are those that the previous `make spread` left in",
                  "build/spread/runs, whose signoff output is kept there as sim.log.", ""]
     if failures:
-        text += ["The transistor runs that gave the sigma had these failures (a sample whose sweep failed still",
+        text += ["The transistor runs that gave the sigmas had these failures (a sample whose sweep failed still",
                  "counts if it took its cell currents first):", ""]
         text += [f"- {line}" for line in failures]
         text.append("")
@@ -110,19 +148,23 @@ def record(path, command, sigma, source, seeds, dnl, inl, plot_path, failures=()
     print(f"spread: wrote {path}", file=sys.stderr)
 
 
-def plot(dnl, inl, sigma, path):
+def plot(ranges, seeds, path):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), sharey=True)
-    for axis, values, name, limit in ((axes[0], dnl, "worst abs DNL (LSB)", 0.5), (axes[1], inl, "worst abs INL (LSB)", 1.0)):
-        axis.hist(values, bins=40, color="tab:blue")
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), sharey=True)
+    for axis, figure_name, label, limit in ((axes[0], "dnl", "worst abs DNL (LSB)", 0.5),
+                                            (axes[1], "inl", "worst abs INL (LSB)", 1.0)):
+        for spread_range, color in zip(ranges, ("tab:blue", "tab:orange")):
+            axis.hist(getattr(spread_range, figure_name), bins=40, color=color, histtype="step", linewidth=1.2,
+                      label=f"{spread_range.name}, sigma {spread_range.sigma * 100:.2f}%")
         axis.axvline(limit, color="red", linewidth=0.8)
-        axis.set_xlabel(name)
+        axis.set_xlabel(label)
     axes[0].set_ylabel("seeds")
-    figure.suptitle(f"Model over {dnl.size} seeds, unit sigma {sigma * 100:.2f}%", fontsize=9)
+    axes[1].legend(fontsize=7)
+    figure.suptitle(f"Model over {seeds} seeds, unit sigma from the tt transistor samples (make spread)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     print(f"spread: wrote {path}", file=sys.stderr)
@@ -131,44 +173,63 @@ def plot(dnl, inl, sigma, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=2000, help="model seeds to draw")
-    parser.add_argument("--samples", type=int, default=8, help="transistor mismatch samples that give the sigma")
-    parser.add_argument("--sigma", type=float, help="unit sigma in percent, in place of the transistor runs")
+    parser.add_argument("--samples", type=int, default=8, help="transistor mismatch samples that give the sigmas")
+    parser.add_argument("--jobs", type=int, help="cores for the transistor samples (signoff's default: all)")
+    parser.add_argument("--sigma", type=float, nargs=2, metavar=("FULL", "HALF"),
+                        help="unit sigma of the full and the half range in percent, in place of the transistor runs")
     parser.add_argument("--no-sim", action="store_true", help="read the transistor samples of the last run")
     parser.add_argument("--out", type=Path, default=RUNS / "spread.csv", help="worst DNL and INL of each seed")
-    parser.add_argument("--plot", type=Path, help="histogram of the worst DNL and INL")
+    parser.add_argument("--plot", type=Path, help="histograms of the worst DNL and INL")
     parser.add_argument("--record", type=Path, help="page that records the spread and the command")
     arguments = parser.parse_args()
 
+    # Take the unit sigma of each range
     failures = []
     try:
         if arguments.sigma is None:
-            measured, failures = measure(arguments.samples, RUNS / "runs", simulate=not arguments.no_sim)
-            sigma = unit_sigma(measured)
-            source = (f"{len(measured)} of {arguments.samples} transistor samples at tt, "
-                      f"{15 * len(measured)} unary cells")
+            full, half, failures = measure(arguments.samples, RUNS / "runs", simulate=not arguments.no_sim,
+                                           jobs=arguments.jobs)
+            ranges = [
+                Range("full", "Full range", UNIT_CURRENT, unit_sigma(full),
+                      f"{len(full)} of {arguments.samples} transistor samples at tt, i_th1 to i_th15, "
+                      f"{15 * len(full)} unary cells"),
+                Range("half", "Half range", HALF_UNIT_CURRENT, unit_sigma(half),
+                      f"the same transistor samples with half_a high, {len(half)} of {arguments.samples}, "
+                      f"h_th1 to h_th15, {15 * len(half)} unary cells"),
+            ]
         else:
-            sigma = arguments.sigma / 100
-            source = "given on the command line"
+            full_sigma, half_sigma = (value / 100 for value in arguments.sigma)
+            ranges = [Range("full", "Full range", UNIT_CURRENT, full_sigma, "given on the command line"),
+                      Range("half", "Half range", HALF_UNIT_CURRENT, half_sigma, "given on the command line")]
     except (ModelError, OSError) as error:
         print(f"spread: error: {error}", file=sys.stderr)
         return 1
-    print(f"spread: unit sigma {sigma * 100:.3f}% ({source})", file=sys.stderr, flush=True)
 
-    dnl, inl = spread(sigma, arguments.seeds)
+    # Draw the seeds of each range
+    for spread_range in ranges:
+        print(f"spread: {spread_range.name} range, unit sigma {spread_range.sigma * 100:.3f}% "
+              f"({spread_range.source}), drawing {arguments.seeds} seeds", file=sys.stderr, flush=True)
+        spread_range.dnl, spread_range.inl = spread(spread_range.sigma, arguments.seeds, spread_range.unit_current)
+
+    # Write the seeds, the tables, the plot and the page
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    np.savetxt(arguments.out, np.column_stack([dnl, inl]), delimiter=",", header="dnl_abs_lsb,inl_abs_lsb",
-               comments="", fmt="%.6f")
-
-    print(f"unit sigma {sigma * 100:.3f}% ({source}), {arguments.seeds} seeds from {SEED}")
-    header, body = rows(dnl, inl)
-    for row in [header] + body:
-        print(" | ".join(row))
+    columns = [values for spread_range in ranges for values in (spread_range.dnl, spread_range.inl)]
+    names = [f"{spread_range.name}_{figure}_abs_lsb" for spread_range in ranges for figure in ("dnl", "inl")]
+    np.savetxt(arguments.out, np.column_stack(columns), delimiter=",", header=",".join(names), comments="",
+               fmt="%.6f")
     print(f"spread: wrote {arguments.out}", file=sys.stderr)
+
+    for spread_range in ranges:
+        print(f"{spread_range.name} range: unit sigma {spread_range.sigma * 100:.3f}% ({spread_range.source}), "
+              f"{arguments.seeds} seeds from {SEED}")
+        header, body = rows(spread_range.dnl, spread_range.inl)
+        for row in [header] + body:
+            print(" | ".join(row))
     if arguments.plot:
-        plot(dnl, inl, sigma, arguments.plot)
+        plot(ranges, arguments.seeds, arguments.plot)
     if arguments.record:
         command = "python3 tools/spread.py " + " ".join(sys.argv[1:])
-        record(arguments.record, command, sigma, source, arguments.seeds, dnl, inl, arguments.plot, failures,
+        record(arguments.record, command, ranges, arguments.seeds, arguments.plot, failures,
                reused=arguments.no_sim and arguments.sigma is None)
     return 0
 

@@ -2,8 +2,8 @@
 
 .include logic.inc
 
-xlogic vddd 0 clk rst_n pd load code7 code6 code5 code4 code3 code2 code1 code0
-+ th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3 en_a kick ready mendac_logic
+xlogic vddd 0 clk rst_n pd load code7 code6 code5 code4 code3 code2 code1 code0 half_scale
++ th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3 en_a kick half_a ready mendac_logic
 
 * pin source resistance and load
 * Every pin but the clock has 1 kOhm of source resistance and 50 fF of pin load, which gives each edge a
@@ -32,4 +32,6 @@ rpd pds pd 1k
 cpd pd 0 50f
 rload loads load 1k
 cload load 0 50f
+rhalf halfs half_scale 1k
+chalf half_scale 0 50f
 cready ready 0 50f

@@ -6,21 +6,35 @@ module mendac_ctrl_reset_tb;
 
     localparam int PERIOD     = 100;
     localparam int SCENARIOS  = 4;
-    localparam int WIDTH      = 22;
+    localparam int WIDTH      = 23;
     localparam int PD_SET     = 210;
     localparam int ASSERT     = 230;
     localparam int RELEASE    = 1030;
     localparam int END        = 6030;
+    localparam int HELD_LOAD  = 6030;
+    localparam int REASSERT   = 6230;
+    localparam int RERELEASE  = 7030;
+    localparam int HELD_END   = 11030;
     localparam int SHOWN      = 20;
 
-    // Outputs in reset: th, b, en_a, kick, ready
-    localparam logic [WIDTH-1:0] RESET_VALUE = {15'b0, 4'b0, 1'b0, 1'b0, 1'b0};
+    // Outputs in reset: half_a, th, b, en_a, kick, ready
+    localparam logic [WIDTH-1:0] RESET_VALUE = {1'b0, 15'b0, 4'b0, 1'b0, 1'b0, 1'b0};
+
+    // Lines that only a load moves: half_a, th and b
+    // No load follows a reset, so they keep their reset values after the release too, unless a held load
+    // survived it.
+    localparam logic [WIDTH-1:0] LOADED = {1'b1, 15'h7FFF, 4'hF, 1'b0, 1'b0, 1'b0};
+
+    // Code 5A in the half range, and en_a high
+    localparam logic [WIDTH-1:0] HELD_CODE = {1'b1, 15'h001F, 4'hA, 1'b0, 1'b0, 1'b0};
+    localparam logic [WIDTH-1:0] EN_A      = {1'b0, 15'h0000, 4'h0, 1'b1, 1'b0, 1'b0};
 
     // Inputs stay unknown until a step below sets them
     // The stopped clock is never driven, so its scenarios see no clock edge at all.
     logic                   clk_running;
     logic                   load;
     logic [7:0]             code;
+    logic                   half_scale;
     logic [SCENARIOS-1:0]   rst_n;
     logic [SCENARIOS-1:0]   pd;
     wire  [SCENARIOS*WIDTH-1:0] outputs;
@@ -40,21 +54,24 @@ module mendac_ctrl_reset_tb;
         wire        en_a;
         wire        kick;
         wire        ready;
+        wire        half_a;
 
         mendac_ctrl dut (
-            .clk  (index / 2 ? clk_stopped : clk_running),
-            .rst_n(rst_n[index]),
-            .pd   (pd[index]),
-            .load (load),
-            .code (code),
-            .th   (th),
-            .b    (b),
-            .en_a (en_a),
-            .kick (kick),
-            .ready(ready)
+            .clk       (index / 2 ? clk_stopped : clk_running),
+            .rst_n     (rst_n[index]),
+            .pd        (pd[index]),
+            .load      (load),
+            .code      (code),
+            .half_scale(half_scale),
+            .th        (th),
+            .b         (b),
+            .en_a      (en_a),
+            .kick      (kick),
+            .ready     (ready),
+            .half_a    (half_a)
         );
 
-        assign outputs[index*WIDTH +: WIDTH] = {th, b, en_a, kick, ready};
+        assign outputs[index*WIDTH +: WIDTH] = {half_a, th, b, en_a, kick, ready};
     end
 
     function automatic string scenario_name(int k);
@@ -81,7 +98,7 @@ module mendac_ctrl_reset_tb;
                 checks++;
                 if (bit_value !== 1'b0 && bit_value !== 1'b1) begin
                     unknown_bits[k][i] = 1'b1;
-                end else if (in_reset && bit_value !== RESET_VALUE[i]) begin
+                end else if ((in_reset || LOADED[i]) && bit_value !== RESET_VALUE[i]) begin
                     wrong_bits[k][i] = 1'b1;
                 end else begin
                     continue;
@@ -95,6 +112,20 @@ module mendac_ctrl_reset_tb;
         end
     endtask
 
+    // Check that a scenario's loaded lines and en_a read as expected
+    // A miss here counts as a wrong value, so that the test can't pass without a held load to clear.
+    task automatic expect_lines(int k, logic [WIDTH-1:0] expected);
+        logic [WIDTH-1:0] actual;
+
+        actual = outputs[k * WIDTH +: WIDTH] & (LOADED | EN_A);
+        checks++;
+        if (actual !== expected) begin
+            wrong_bits[k] |= actual ^ expected;
+            $display("FAIL %0t, %s, before the second reset: lines and en_a 'h%h, expected 'h%h", $realtime,
+                     scenario_name(k), actual, expected);
+        end
+    endtask
+
     initial begin
         $timeformat(-9, 0, " ns", 0);
         for (int k = 0; k < SCENARIOS; k++) begin
@@ -105,7 +136,7 @@ module mendac_ctrl_reset_tb;
         // Set pd after a power-up with every input unknown
         #PD_SET;
         for (int k = 0; k < SCENARIOS; k++) pd[k] = k % 2;
-        $display("%0t: pd set, rst_n, load, code and the stopped clock unknown", $realtime);
+        $display("%0t: pd set, rst_n, load, code, half_scale and the stopped clock unknown", $realtime);
 
         // Assert the reset and check it
         #(ASSERT - PD_SET);
@@ -119,19 +150,45 @@ module mendac_ctrl_reset_tb;
         #(PERIOD * 2);
         load = 1'b0;
         code = 8'hA5;
+        half_scale = 1'b1;
         #(RELEASE - $time - 1) check(1'b1);
 
-        // Release the reset, then check the outputs stay known
+        // Release the reset, then check the outputs stay known and the lines at their reset values
         #1 rst_n = '1;
         $display("%0t: rst_n released", $realtime);
         while ($time < END) begin
             #(PERIOD / 4) check(1'b0);
         end
 
+        // Load a range change
+        // The awake scenario holds it, and the powered-down one takes it at once, so the outputs are not
+        // checked against their reset values until the second reset.
+        #(HELD_LOAD - $time);
+        load = 1'b1;
+        code = 8'h5A;
+        half_scale = 1'b1;
+        #PERIOD load = 1'b0;
+        $display("%0t: code 'h5A loaded in the half range", $realtime);
+        #(REASSERT - $time - 1);
+        expect_lines(0, EN_A);
+        expect_lines(1, HELD_CODE);
+
+        // Reset again and check that the held load is dropped
+        #1 rst_n = '0;
+        $display("%0t: rst_n asserted over a held load", $realtime);
+        #1 check(1'b1);
+        #(PERIOD / 2) check(1'b1);
+        #(RERELEASE - $time - 1) check(1'b1);
+        #1 rst_n = '1;
+        $display("%0t: rst_n released", $realtime);
+        while ($time < HELD_END) begin
+            #(PERIOD / 4) check(1'b0);
+        end
+
         for (int k = 0; k < SCENARIOS; k++) begin
             unknown_outputs += $countones(unknown_bits[k]);
             wrong_reset_values += $countones(wrong_bits[k]);
-            $display("%s: %0d output bits unknown, %0d wrong in reset", scenario_name(k),
+            $display("%s: %0d output bits unknown, %0d wrong in or after reset", scenario_name(k),
                      $countones(unknown_bits[k]), $countones(wrong_bits[k]));
         end
         $display("checks = %0d", checks);

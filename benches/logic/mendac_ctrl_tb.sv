@@ -3,10 +3,11 @@
 `timescale 1ns / 1ps
 
 module mendac_ctrl_tb #(
-    parameter int KICK_CYCLES   = 10,
-    parameter int SETTLE_CYCLES = 24,
-    parameter int RANDOM_CYCLES = 5000,
-    parameter int SEED          = 20261
+    parameter int KICK_CYCLES      = 10,
+    parameter int KICK_CYCLES_HALF = 18,
+    parameter int SETTLE_CYCLES    = 24,
+    parameter int RANDOM_CYCLES    = 5000,
+    parameter int SEED             = 20261
 );
 
     localparam int PERIOD = 100;
@@ -15,9 +16,10 @@ module mendac_ctrl_tb #(
     localparam int SHOWN  = 40;
 
     // Clock edges after release at which the model enters each state
-    localparam int TO_KICK   = 2;
-    localparam int TO_SETTLE = TO_KICK + KICK_CYCLES;
-    localparam int TO_READY  = TO_SETTLE + SETTLE_CYCLES;
+    // The kick, and so the later states, lasts as the range at the edge that enters KICK sets.
+    localparam int TO_KICK      = 2;
+    localparam int LONGEST_KICK = KICK_CYCLES > KICK_CYCLES_HALF ? KICK_CYCLES : KICK_CYCLES_HALF;
+    localparam int LONGEST_WAKE = TO_KICK + LONGEST_KICK + SETTLE_CYCLES;
 
     localparam int OFF    = 0;
     localparam int KICK   = 1;
@@ -30,11 +32,13 @@ module mendac_ctrl_tb #(
     logic        pd;
     logic        load;
     logic [7:0]  code;
+    logic        half_scale;
     wire  [15:1] th;
     wire  [3:0]  b;
     wire         en_a;
     wire         kick;
     wire         ready;
+    wire         half_a;
 
     int          failures = 0;
     int          checks = 0;
@@ -43,16 +47,18 @@ module mendac_ctrl_tb #(
     integer      seed = SEED;
 
     mendac_ctrl dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .pd   (pd),
-        .load (load),
-        .code (code),
-        .th   (th),
-        .b    (b),
-        .en_a (en_a),
-        .kick (kick),
-        .ready(ready)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .pd        (pd),
+        .load      (load),
+        .code      (code),
+        .half_scale(half_scale),
+        .th        (th),
+        .b         (b),
+        .en_a      (en_a),
+        .kick      (kick),
+        .ready     (ready),
+        .half_a    (half_a)
     );
 
     // Drive the clock
@@ -72,28 +78,73 @@ module mendac_ctrl_tb #(
     // model_edges counts the clock edges since pd and rst_n were last both low,
     // up to the one that enters READY.
     int         model_edges = 0;
+    int         model_kick_cycles = KICK_CYCLES;
     logic [7:0] model_code = '0;
+    logic       model_half = 1'b0;
+    logic [7:0] model_held_code = '0;
+    logic       model_held_half = 1'b0;
+    logic       model_held = 1'b0;
+    int         model_holds = 0;
+    int         model_overrides = 0;
+    int         model_applied = 0;
+
+    function automatic int to_settle();
+        return TO_KICK + model_kick_cycles;
+    endfunction
+
+    function automatic int to_ready();
+        return to_settle() + SETTLE_CYCLES;
+    endfunction
 
     always @(posedge clk or posedge pd or negedge rst_n) begin
         if (pd || !rst_n) begin
             model_edges <= 0;
-        end else if (model_edges < TO_READY) begin
-            model_edges <= model_edges + 1;
+        end else begin
+            if (model_edges == TO_KICK - 1) model_kick_cycles <= model_half ? KICK_CYCLES_HALF : KICK_CYCLES;
+            if (model_edges < to_ready()) model_edges <= model_edges + 1;
         end
     end
 
+    // Model the code and range registers
+    // An edge is off when the sequencer stays in OFF through it. model_edges is
+    // read before this edge's update, so a pd that rises on the edge leaves it
+    // awake, as the design's state_next does.
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             model_code <= '0;
+            model_half <= 1'b0;
+            model_held_code <= '0;
+            model_held_half <= 1'b0;
+            model_held <= 1'b0;
+        end else if (model_edges < TO_KICK - 1) begin
+            if (load) begin
+                model_code <= code;
+                model_half <= half_scale;
+                model_held <= 1'b0;
+            end else if (model_held) begin
+                model_code <= model_held_code;
+                model_half <= model_held_half;
+                model_held <= 1'b0;
+                model_applied++;
+            end
         end else if (load) begin
-            model_code <= code;
+            if (half_scale == model_half) begin
+                model_code <= code;
+                if (model_held) model_overrides++;
+                model_held <= 1'b0;
+            end else begin
+                model_held_code <= code;
+                model_held_half <= half_scale;
+                model_held <= 1'b1;
+                model_holds++;
+            end
         end
     end
 
     function automatic int model_state();
         if (model_edges < TO_KICK) return OFF;
-        if (model_edges < TO_SETTLE) return KICK;
-        if (model_edges < TO_READY) return SETTLE;
+        if (model_edges < to_settle()) return KICK;
+        if (model_edges < to_ready()) return SETTLE;
         return READY;
     endfunction
 
@@ -114,9 +165,9 @@ module mendac_ctrl_tb #(
             if (failures == SHOWN + 1) begin
                 $display("further failures are counted but not shown");
             end else if (failures <= SHOWN) begin
-                $display("FAIL %0t, %s, case '%s': %s = 'h%h, expected 'h%h (model state %s, code 'h%h)",
+                $display("FAIL %0t, %s, case '%s': %s = 'h%h, expected 'h%h (model state %s, code 'h%h, half %b)",
                          $realtime, point, case_name, name, actual, expected, state_name(model_state()),
-                         model_code);
+                         model_code, model_half);
             end
         end
     endtask
@@ -132,6 +183,7 @@ module mendac_ctrl_tb #(
         compare_signal(point, "en_a", {15'b0, en_a}, {15'b0, state != OFF});
         compare_signal(point, "kick", {15'b0, kick}, {15'b0, state == KICK});
         compare_signal(point, "ready", {15'b0, ready}, {15'b0, state == READY});
+        compare_signal(point, "half_a", {15'b0, half_a}, {15'b0, model_half});
     endtask
 
     // Compare after every clock edge and every pd or rst_n edge
@@ -141,6 +193,19 @@ module mendac_ctrl_tb #(
 
     always @(pd or rst_n) begin
         #1 compare("pd or rst_n edge");
+    end
+
+    // Check that the range moves only with en_a low
+    // Read en_a both as the range changes and once the edge has settled, so that
+    // a change at the edge that leaves OFF is caught too. A reset clears both at once.
+    always @(half_a) begin
+        if (rst_n === 1'b1) begin
+            checks++;
+            if (en_a !== 1'b0) case_error($sformatf("half_a changed to %b with en_a %b", half_a, en_a));
+            #1;
+            checks++;
+            if (rst_n === 1'b1 && en_a !== 1'b0) case_error($sformatf("half_a changed to %b as en_a rose", half_a));
+        end
     end
 
     // Stimulus helpers
@@ -171,7 +236,7 @@ module mendac_ctrl_tb #(
 
     // Wait for a state, a few cycles more than the sequence needs
     task automatic wait_state(int state);
-        int limit = TO_READY + 4;
+        int limit = LONGEST_WAKE + 4;
         while (model_state() != state && limit > 0) begin
             next_slot();
             limit--;
@@ -179,12 +244,70 @@ module mendac_ctrl_tb #(
         expect_state(state);
     endtask
 
-    task automatic write_code(logic [7:0] value);
+    task automatic write_code(logic [7:0] value, logic half);
         code = value;
+        half_scale = half;
         load = 1'b1;
         next_slot();
         load = 1'b0;
         code = ~value;
+        half_scale = ~half;
+    endtask
+
+    // Check the lines and the range against a code, apart from the model
+    task automatic expect_lines(logic [7:0] value, logic half);
+        logic [15:1] expected_th;
+
+        expected_th = 15'((16'd1 << value[7:4]) - 16'd1);
+        checks++;
+        if (th !== expected_th || b !== value[3:0] || half_a !== half) begin
+            case_error($sformatf("th 'h%h, b 'h%h, half_a %b, expected code 'h%h, half_a %b", th, b, half_a,
+                                 value, half));
+        end
+    endtask
+
+    // Time a wake from a release before the coming edge
+    // The first edge after the release still keeps OFF and applies a held load;
+    // kick falls 1 + its count and ready rises 1 + both counts periods after it.
+    task automatic check_wake(logic [7:0] value, logic half);
+        int      kick_cycles = half ? KICK_CYCLES_HALF : KICK_CYCLES;
+        realtime first_edge;
+        realtime kick_fall = 0;
+        realtime ready_rise = 0;
+        int      kick_periods;
+        int      ready_periods;
+
+        @(posedge clk) first_edge = $realtime;
+        #SAMPLE;
+        checks++;
+        if (en_a !== 1'b0) case_error("en_a high at the first edge after the release");
+        expect_lines(value, half);
+
+        // Wait for kick to fall and ready to rise, with a limit
+        fork
+            begin
+                @(negedge kick) kick_fall = $realtime;
+                @(posedge ready) ready_rise = $realtime;
+            end
+            cycles(LONGEST_WAKE + 4);
+        join_any
+        disable fork;
+        next_slot();
+
+        checks++;
+        if (ready_rise == 0) begin
+            case_error("kick did not fall or ready did not rise");
+            return;
+        end
+        kick_periods = int'((kick_fall - first_edge) / PERIOD);
+        ready_periods = int'((ready_rise - first_edge) / PERIOD);
+        $display("wake in the %s range: kick falls %0d periods and ready rises %0d periods after the first edge",
+                 half ? "half" : "full", kick_periods, ready_periods);
+        if (kick_periods != 1 + kick_cycles || ready_periods != 1 + kick_cycles + SETTLE_CYCLES) begin
+            case_error($sformatf("kick falls after %0d and ready rises after %0d periods, expected %0d and %0d",
+                                 kick_periods, ready_periods, 1 + kick_cycles, 1 + kick_cycles + SETTLE_CYCLES));
+        end
+        expect_lines(value, half);
     endtask
 
     // Set pd or rst_n offset ns after the current slot
@@ -196,9 +319,9 @@ module mendac_ctrl_tb #(
         #offset rst_n = value;
     endtask
 
-    task automatic reset_during(int state, logic [7:0] value);
-        begin_case($sformatf("reset in %s", state_name(state)));
-        write_code(value);
+    task automatic reset_during(int state, logic [7:0] value, logic half);
+        begin_case($sformatf("reset in %s, %s range", state_name(state), half ? "half" : "full"));
+        write_code(value, half);
         pd = 1'b1;
         cycles(2);
         if (state != OFF) begin
@@ -210,7 +333,7 @@ module mendac_ctrl_tb #(
         #27 rst_n = 1'b0;
         next_slot();
         expect_state(OFF);
-        write_code(value);
+        write_code(value, half);
         cycles(2);
         #71 rst_n = 1'b1;
         next_slot();
@@ -252,6 +375,7 @@ module mendac_ctrl_tb #(
         pd = 1'b1;
         load = 1'b0;
         code = '0;
+        half_scale = 1'b0;
         clock_enable = 1'b1;
         cycles(3);
         #33 rst_n = 1'b1;
@@ -260,7 +384,7 @@ module mendac_ctrl_tb #(
 
         begin_case("load in power-down");
         expect_state(OFF);
-        write_code(8'hA7);
+        write_code(8'hA7, 1'b0);
         cycles(3);
 
         begin_case("first wake");
@@ -274,12 +398,12 @@ module mendac_ctrl_tb #(
 
         begin_case("every code in READY");
         for (int value = 0; value < 256; value++) begin
-            write_code(8'(value));
+            write_code(8'(value), 1'b0);
         end
         cycles(2);
 
         begin_case("pd during the kick");
-        write_code(8'h5C);
+        write_code(8'h5C, 1'b0);
         set_pd(1'b1, 37);
         next_slot();
         cycles(3);
@@ -313,7 +437,7 @@ module mendac_ctrl_tb #(
         cycles(2);
 
         begin_case("pd with the clock stopped");
-        write_code(8'h3E);
+        write_code(8'h3E, 1'b0);
         clock_enable = 1'b0;
         cycles(3);
         edges_before = clock_edges;
@@ -321,12 +445,12 @@ module mendac_ctrl_tb #(
         #1;
         if (en_a !== 1'b0 || ready !== 1'b0) case_error("outputs not OFF after pd with the clock stopped");
         next_slot();
-        write_code(8'hD2);
+        write_code(8'hD2, 1'b0);
         cycles(2);
         if (clock_edges != edges_before) case_error("clock edge while the clock was stopped");
         clock_enable = 1'b1;
         cycles(2);
-        write_code(8'h4D);
+        write_code(8'h4D, 1'b0);
         cycles(2);
 
         begin_case("second wake");
@@ -339,7 +463,7 @@ module mendac_ctrl_tb #(
         begin_case("pd released with the clock stopped");
         set_pd(1'b1, 90);
         next_slot();
-        write_code(8'h81);
+        write_code(8'h81, 1'b0);
         clock_enable = 1'b0;
         cycles(2);
         set_pd(1'b0, 17);
@@ -352,13 +476,13 @@ module mendac_ctrl_tb #(
         wait_state(READY);
         cycles(2);
 
-        reset_during(OFF, 8'hF0);
-        reset_during(KICK, 8'h1F);
-        reset_during(SETTLE, 8'hFF);
-        reset_during(READY, 8'h8B);
+        reset_during(OFF, 8'hF0, 1'b1);
+        reset_during(KICK, 8'h1F, 1'b1);
+        reset_during(SETTLE, 8'hFF, 1'b0);
+        reset_during(READY, 8'h8B, 1'b1);
 
         begin_case("reset with the clock stopped");
-        write_code(8'h66);
+        write_code(8'h66, 1'b0);
         clock_enable = 1'b0;
         cycles(2);
         set_rst_n(1'b0, 50);
@@ -367,6 +491,87 @@ module mendac_ctrl_tb #(
         cycles(2);
         clock_enable = 1'b1;
         wait_state(READY);
+        cycles(2);
+    endtask
+
+    // Range cases
+    // Every wake is released 20 ns before an edge, so that check_wake counts
+    // from the first edge after the release.
+    task automatic range_cases();
+        begin_case("full range kick");
+        expect_state(READY);
+        set_pd(1'b1, 40);
+        next_slot();
+        write_code(8'h2B, 1'b0);
+        cycles(2);
+        set_pd(1'b0, HALF - 20);
+        check_wake(8'h2B, 1'b0);
+
+        begin_case("half range loaded in power-down");
+        set_pd(1'b1, 15);
+        next_slot();
+        write_code(8'hB4, 1'b1);
+        expect_lines(8'hB4, 1'b1);
+        cycles(2);
+        set_pd(1'b0, HALF - 20);
+        check_wake(8'hB4, 1'b1);
+
+        begin_case("load in the same range while awake");
+        write_code(8'h3C, 1'b1);
+        expect_lines(8'h3C, 1'b1);
+        write_code(8'hF9, 1'b1);
+        expect_lines(8'hF9, 1'b1);
+        cycles(2);
+
+        begin_case("range change held until pd with the clock running");
+        write_code(8'hE1, 1'b0);
+        expect_lines(8'hF9, 1'b1);
+        cycles(5);
+        expect_lines(8'hF9, 1'b1);
+        set_pd(1'b1, 70);
+        next_slot();
+        expect_lines(8'hF9, 1'b1);
+        next_slot();
+        expect_lines(8'hE1, 1'b0);
+        cycles(2);
+        set_pd(1'b0, HALF - 20);
+        check_wake(8'hE1, 1'b0);
+
+        begin_case("range change held over a wake with the clock stopped");
+        write_code(8'h47, 1'b1);
+        expect_lines(8'hE1, 1'b0);
+        clock_enable = 1'b0;
+        set_pd(1'b1, 30);
+        cycles(3);
+        expect_lines(8'hE1, 1'b0);
+        clock_enable = 1'b1;
+        set_pd(1'b0, HALF - 20);
+        check_wake(8'h47, 1'b1);
+
+        begin_case("range change held, then overridden in the same range");
+        write_code(8'h0D, 1'b0);
+        expect_lines(8'h47, 1'b1);
+        cycles(3);
+        write_code(8'h96, 1'b1);
+        expect_lines(8'h96, 1'b1);
+        set_pd(1'b1, 55);
+        cycles(3);
+        set_pd(1'b0, HALF - 20);
+        check_wake(8'h96, 1'b1);
+
+        begin_case("reset drops a held range change");
+        write_code(8'hC3, 1'b0);
+        expect_lines(8'h96, 1'b1);
+        set_rst_n(1'b0, 64);
+        next_slot();
+        expect_lines(8'h00, 1'b0);
+        cycles(2);
+        set_rst_n(1'b1, HALF - 20);
+        check_wake(8'h00, 1'b0);
+
+        begin_case("back to the full range");
+        write_code(8'h71, 1'b0);
+        expect_lines(8'h71, 1'b0);
         cycles(2);
     endtask
 
@@ -402,8 +607,9 @@ module mendac_ctrl_tb #(
                 clock_enable = 1'b0;
             end
 
-            // Code and load
+            // Code, range and load
             code = 8'($urandom(seed));
+            half_scale = random_below(2);
             load = random_below(2);
 
             // pd and rst_n, in opposite halves of the cycle
@@ -437,6 +643,8 @@ module mendac_ctrl_tb #(
                  stops);
         $display("random: cycles in OFF %0d, KICK %0d, SETTLE %0d, READY %0d", in_state[OFF], in_state[KICK],
                  in_state[SETTLE], in_state[READY]);
+        $display("random: %0d range changes held, %0d overridden, %0d applied at an off edge", model_holds,
+                 model_overrides, model_applied);
         clock_enable = 1'b1;
         rst_n = 1'b1;
         cycles(2);
@@ -444,24 +652,27 @@ module mendac_ctrl_tb #(
 
     // Stop a hung run
     initial begin
-        #((RANDOM_CYCLES + 2000 + 40 * TO_READY) * PERIOD);
+        #((RANDOM_CYCLES + 2000 + 60 * LONGEST_WAKE) * PERIOD);
         $fatal(1, "time-out at %0t, case '%s'", $realtime, case_name);
     end
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
-        if (KICK_CYCLES < 1 || SETTLE_CYCLES < 1) begin
-            $fatal(1, "KICK_CYCLES and SETTLE_CYCLES must be at least 1");
+        if (KICK_CYCLES < 1 || KICK_CYCLES_HALF < 1 || SETTLE_CYCLES < 1) begin
+            $fatal(1, "KICK_CYCLES, KICK_CYCLES_HALF and SETTLE_CYCLES must be at least 1");
         end
 
         // Check the model against the counts that the design carries
-        if (dut.KICK_CYCLES != KICK_CYCLES || dut.SETTLE_CYCLES != SETTLE_CYCLES) begin
-            $fatal(1, "the design counts %0d and %0d cycles, the model %0d and %0d",
-                   dut.KICK_CYCLES, dut.SETTLE_CYCLES, KICK_CYCLES, SETTLE_CYCLES);
+        if (dut.KICK_CYCLES != KICK_CYCLES || dut.KICK_CYCLES_HALF != KICK_CYCLES_HALF
+                || dut.SETTLE_CYCLES != SETTLE_CYCLES) begin
+            $fatal(1, "the design counts %0d, %0d and %0d cycles, the model %0d, %0d and %0d", dut.KICK_CYCLES,
+                   dut.KICK_CYCLES_HALF, dut.SETTLE_CYCLES, KICK_CYCLES, KICK_CYCLES_HALF, SETTLE_CYCLES);
         end
-        $display("parameters: KICK_CYCLES = %0d, SETTLE_CYCLES = %0d", KICK_CYCLES, SETTLE_CYCLES);
+        $display("parameters: KICK_CYCLES = %0d, KICK_CYCLES_HALF = %0d, SETTLE_CYCLES = %0d", KICK_CYCLES,
+                 KICK_CYCLES_HALF, SETTLE_CYCLES);
 
         directed();
+        range_cases();
         random_phase();
 
         $display("checks = %0d", checks);

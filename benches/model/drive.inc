@@ -45,3 +45,4 @@ xbb2 db2 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
 xbb3 db3 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 xben ctl_en 0 0 vddd vddd en_a sky130_fd_sc_hd__buf_2
 xbkick ctl_kick 0 0 vddd vddd kick sky130_fd_sc_hd__buf_2
+xbhalf ctl_half 0 0 vddd vddd half_a sky130_fd_sc_hd__buf_2

@@ -11,7 +11,7 @@ vrefn refn 0 0.6
 iref0 refn iref 1u
 rref refn iref 10meg
 
-xdut vdda 0 iref out en_a kick th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3
+xdut vdda 0 iref out en_a kick half_a th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 b2 b3
 + mendac_core_probe
 
 * code, line select and mode
@@ -20,6 +20,7 @@ vsel sel 0 0
 vmode mode 0 0
 ven ctl_en 0 {vddd}
 vkick ctl_kick 0 0
+vhalf ctl_half 0 0
 
 * Force out to vref while the cell currents and the output conductance are taken. The 100 TOhm that stays
 * when the force is off leaks under 10 fA into the LED node.

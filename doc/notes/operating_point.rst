@@ -53,3 +53,7 @@ ss_hot itself. The count moves by tens of iterations with any small change to th
 the dummies or the delay node's mirror each brought the first case down to 41 to 80), so the margin to the
 limit of 100 is not a property of one block. The row holds at the locked corners; the three points between
 them are listed in the datasheet.
+
+The half range split the x8 leg and added its steering switches. A first cut sent ss_cold itself to gmin
+stepping, and the leg's switch sizes were chosen again from the iteration counts at the four corners in both
+ranges (doc/notes/half_range.rst).

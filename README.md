@@ -19,15 +19,15 @@ through the kick, and its line charges to the dump clamp's level before it joins
 ## Block diagram
 
 ```
-          iref (1 uA)                       code[7:0] load pd rst_n clk
+          iref (1 uA)            code[7:0] half_scale load pd rst_n clk
               |                                         |
         +-----v------+   vbp, vbc   +--------------+  +-v-----------------+
         | mendac_bias|------------->| mendac_array |  | mendac_ctrl (SV)  |
-        | 1:8 mirror |   en_a, kick | 16x16 units  |  | register, decode, |
-        | kick, clamp|<-----+       | + dummy ring |  | wake sequencer    |
+        | 1:8 mirror |   en_a, kick,| 16x16 units  |  | register, decode, |
+        | kick, clamp|<-----+ half_a| + dummy ring |  | wake sequencer    |
         +-----+------+      |       +------+-------+  +--+----------------+
               | steer       |         19 cell lines      | th[15:1] b[3:0]
-              |             |       +------v-------+     | en_a kick ready
+              |             |       +------v-------+     | en_a kick half_a ready
               +-------------+------>| 19 x         |<----+
                                     | mendac_switch|----> out (to the LED driver)
                                     +------+-------+
@@ -36,12 +36,12 @@ through the kick, and its line charges to the dump clamp's level before it joins
 
 | Block | File | Contents |
 |---|---|---|
-| mendac_bias | spice/mendac_bias.spice | NMOS diode on iref and x8 leg into the 40-unit cascode diode (vbp), both with lvt cascodes that hold their drains at one voltage, vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps with a delay that releases vbc after vbp, charge-cancelling dummies that follow their legs, MIM on vbp and vbc, the enable's keeper, the kick's gate and the steering line |
+| mendac_bias | spice/mendac_bias.spice | NMOS diode on iref and x8 leg into the 40-unit cascode diode (vbp), both with lvt cascodes that hold their drains at one voltage, the x8 leg's second half steered to vdda by half_a in the half range, vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps with a delay that releases vbc after vbp, charge-cancelling dummies that follow their legs, MIM on vbp and vbc, the enable's keeper, the kick's gate and the steering line |
 | mendac_array | spice/mendac_array.spice | 255 units and the spare, each a pfet_01v8 source (W 1 um, L 9 um) and cascode of its own, the dummy ring and a substrate ring on vssa. Written by tools/make_array.py and drawn by tools/draw_array.py |
 | mendac_switch | spice/mendac_switch.spice | lvt steering pair with low-crossing drivers, and a NAND at the input that steers to dump while steer is low; width scales with the cell's weight |
 | mendac_dump | spice/mendac_dump.spice | NMOS diode clamp on the dump node, sized like the LED load |
 | mendac_core | spice/mendac_core.spice | analog top, with the estimated loads of the wires outside the array in one marked group |
-| mendac_ctrl | logic/mendac_ctrl.sv | code register, binary-to-thermometer decode, wake sequencer |
+| mendac_ctrl | logic/mendac_ctrl.sv | code and range register with the held range change, binary-to-thermometer decode, wake sequencer with both kick counts |
 
 ## Ports
 
@@ -50,18 +50,22 @@ through the kick, and its line charges to the dump clamp's level before it joins
 | vdda, vssa | supply | analog supply, 1.71 to 1.89 V, and its ground |
 | vddd | supply | logic supply, same range, a pin of its own so that the analog power-down current is measured alone |
 | iref | in | reference current, 1.00 uA at 0.60 V from a 10 MOhm source; on in power-down |
-| out | out | DAC current, 0 to 51.0 uA, into 0.2 to 1.0 V |
+| out | out | DAC current, 0 to 51.0 uA or 0 to 25.5 uA, into 0.2 to 1.0 V |
 | clk | in | 10 MHz bench clock; may stop while pd is high |
 | rst_n | in | asynchronous reset, released through the synchroniser |
 | pd | in | power-down request, high = down, acting at once and released through the synchroniser |
 | code[7:0], load | in | code and its write strobe, synchronous to clk |
+| half_scale | in | full-scale range, written with load: low for 51.0 uA (200 nA steps), high for 25.5 uA (100 nA steps); reset selects 51.0 uA |
 | ready | out | high once the output has settled after a wake |
 
 The sequencer holds OFF (en_a low) until pd has been low for two clock edges, then asserts kick for
 KICK_CYCLES (10) cycles, waits SETTLE_CYCLES (24) cycles and raises ready, (1 + KICK_CYCLES + SETTLE_CYCLES)
-clock periods after the first edge that follows pd's fall, which is 3.5 to 3.6 us at 10 MHz. The output stays
+clock periods after the first edge that follows pd's fall, which is 3.5 to 3.6 us at 10 MHz. In the half range
+KICK_CYCLES_HALF (18) takes the place of KICK_CYCLES, and ready rises 4.3 to 4.4 us after pd's fall. The output stays
 at zero through the kick and steps to the code when the kick ends. A load updates the 19 lines at the next clock edge in every state, so a code written in power-down is the
-one that wakes. Hold pd high until both vdda and vddd are in range: with vddd up first and pd low, the logic
+one that wakes. The range line half_a changes only at a clock edge in OFF. While awake, a load that keeps the
+range applies at once, and a load that changes it is held whole, code and range together, until the next wake,
+so the output never shows a code in the wrong range. Hold pd high until both vdda and vddd are in range: with vddd up first and pd low, the logic
 reaches READY before vdda is up, and that vdda gets no kick.
 
 When pd rises, en_a falls and the steering line steers every cell to dump at once, so the output stops within a

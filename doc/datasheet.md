@@ -2,8 +2,8 @@
 
 mendac is an 8-bit segmented current-steering DAC for SKY130, delivered as a hard macro. It sets the LED drive
 reference of a photoplethysmography front end: it sources 0 to 51.0 uA in 200 nA steps into the LED driver's
-diode-connected NMOS input. It is powered down between LED pulses and wakes on a clocked sequence. Nothing is
-trimmed.
+diode-connected NMOS input, or 0 to 25.5 uA in 100 nA steps in its half range, which gives finer steps for dim
+LEDs. It is powered down between LED pulses and wakes on a clocked sequence. Nothing is trimmed.
 
 The four MSBs drive 15 unary cells of 16 unit sources, and the four LSBs drive binary cells of 8, 4, 2 and 1
 units. The 255 units and one spare sit in a 16 by 16 array placed as a Latin square, so that linear and pure
@@ -16,15 +16,15 @@ join out.
 ## Block diagram
 
 ```
-          iref (1 uA)                       code[7:0] load pd rst_n clk
+          iref (1 uA)            code[7:0] half_scale load pd rst_n clk
               |                                         |
         +-----v------+   vbp, vbc   +--------------+  +-v-----------------+
         | mendac_bias|------------->| mendac_array |  | mendac_ctrl (SV)  |
-        | 1:8 mirror |   en_a, kick | 16x16 units  |  | register, decode, |
-        | kick, clamp|<-----+       | + dummy ring |  | wake sequencer    |
+        | 1:8 mirror |   en_a, kick,| 16x16 units  |  | register, decode, |
+        | kick, clamp|<-----+ half_a| + dummy ring |  | wake sequencer    |
         +-----+------+      |       +------+-------+  +--+----------------+
               | steer       |         19 cell lines      | th[15:1] b[3:0]
-              |             |       +------v-------+     | en_a kick ready
+              |             |       +------v-------+     | en_a kick half_a ready
               +-------------+------>| 19 x         |<----+
                                     | mendac_switch|----> out (to the LED driver)
                                     +------+-------+
@@ -40,9 +40,10 @@ join out.
 | iref | in | Reference current sourced into the pin, on in power-down |
 | out | out | DAC current into the LED driver's input |
 | clk | in | Clock of the register and the wake sequencer. It may stop while pd is high |
-| rst_n | in | Asynchronous reset, active low, released through a two-flop synchroniser. It clears the code to 0 |
+| rst_n | in | Asynchronous reset, active low, released through a two-flop synchroniser. It clears the code to 0 and selects the 51.0 uA range |
 | pd | in | Power-down request, high = down. It acts at once with no clock, and its release is synchronised |
 | code[7:0], load | in | Code and its write strobe, synchronous to clk |
+| half_scale | in | Full-scale range, written with load: low for 51.0 uA (200 nA LSB), high for 25.5 uA (100 nA LSB). Reset selects 51.0 uA |
 | ready | out | High once the output has settled after a wake |
 
 ## Operating conditions
@@ -129,8 +130,8 @@ bias lines for KICK_CYCLES cycles, waits SETTLE_CYCLES cycles and raises ready.
 
 | State | en_a | kick | ready | Leaves when |
 |---|---|---|---|---|
-| OFF | 0 | 0 | 0 | pd has been low for two synchroniser edges (reset holds OFF) |
-| KICK | 1 | 1 | 0 | KICK_CYCLES have passed, or pd rises (to OFF at once) |
+| OFF | 0 | 0 | 0 | pd has been low for two synchroniser edges (reset holds OFF); half_a takes the range here only |
+| KICK | 1 | 1 | 0 | KICK_CYCLES (KICK_CYCLES_HALF in the half range) have passed, or pd rises (to OFF at once) |
 | SETTLE | 1 | 0 | 0 | SETTLE_CYCLES have passed, or pd rises |
 | READY | 1 | 0 | 1 | pd rises |
 
@@ -188,8 +189,8 @@ The plot shows mismatch sample 5 at tt, the sample with the largest INL at tt in
 
 model/mendac.va is an event-free Verilog-A model of the output, which OpenVAF compiles (`make model`, into
 build/model/mendac.osdi). Load it in ngspice with `pre_osdi build/model/mendac.osdi` in a `.control` section and
-give it a model card, for example `.model mendac_model mendac i_th1=3.2e-6 ... gout=3.4e-9`. Its ports are vdda,
-vssa, out, en_a, th1 to th15 and b0 to b3.
+give it a model card, for example `.model mendac_model mendac i_th1=3.2e-6 ... gout=3.4e-9 h_th1=1.6e-6 ...`. Its
+ports are vdda, vssa, out, en_a, half_a, th1 to th15 and b0 to b3.
 
 The output current is the sum of the cell currents that the lines turn on, with the output conductance shared
 among them:
@@ -198,14 +199,19 @@ among them:
 
 Ion is the sum of i_th1 to i_th15 and i_b0 to i_b3 over the cells whose line is high while en_a is high,
 each weighted by a tanh of its line voltage about vline (0.9 V) with a swing of vswing (50 mV), and Ifull is the
-sum of all 19. The cells that are off and the spare (i_spare) flow from vdda to vssa, as the dump does. The model
-has no dynamics, no compliance limit and no bias current, so use it for static records within 0.2 to 1.0 V.
+sum of all 19. The cells that are off and the spare (i_spare) flow from vdda to vssa, as the dump does. In the
+half range, with half_a high, the same equation takes a second set of parameters, h_th1 to h_th15, h_b0 to h_b3,
+h_spare, h_gout and h_izero, blended in by the same tanh on half_a's voltage. The model has no dynamics, no
+compliance limit and no bias current, so use it for static records within 0.2 to 1.0 V.
 
 The model bench (`benches/model.py`) takes every parameter in one transistor deck at one seed: each cell current
 with its line alone on and out forced to vref (0.8 V), izero with every line off, the spare's current through a
 sense source in a copy of mendac_core, and gout from code 255 with out forced to 0.2 and 1.0 V. The same deck
 then sweeps every code into the LED load, and the model is swept into the same load with those parameters. At
-tt the two INL curves agree within 0.00044 LSB over three samples (row model_agree, 0.15 LSB allowed).
+tt the two INL curves agree within 0.00044 LSB over three samples (row model_agree, 0.15 LSB allowed). The deck
+takes the half range's cell currents, spare and output conductance again with half_a high, and the model's one-hot
+currents in the half range are compared with them (row model_agree_half). The half range has no 256-code
+transistor sweep in the model bench, because its linearity is judged by the linearity bench with half_a high.
 
 The cells bench takes the same parameters at every corner on the nominal netlist (run S):
 
