@@ -3,7 +3,8 @@
 mendac is an 8-bit segmented current-steering DAC on SKY130, delivered as a hard macro. It sets the LED drive
 reference of a wearable photoplethysmography chip: it sources 0 to 51.0 uA in 200 nA steps into the LED
 driver's diode-connected NMOS input, is powered down between LED pulses, and wakes on a clocked sequence. Its
-main figure is DNL within ±0.5 LSB with no trim.
+main figure is DNL within ±0.5 LSB with no trim. A second range of 0 to 25.5 uA in 100 nA steps, selected with
+half_scale, gives the LED driver finer steps for dim LEDs.
 
 The four MSBs are decoded to 15 unary cells of 16 units, and the four LSBs drive binary cells of 8, 4, 2 and 1
 units, so the worst step is the carry where 15 binary units hand over to one 16-unit cell. The 255 units and
@@ -14,7 +15,9 @@ at the same current density as the bias diode to the two bias lines for a set nu
 is biased only while the logic drives its enable en_a high, and a keeper on the vdda side holds en_a low
 otherwise, so a logic supply that is absent or still ramping leaves the core powered down. The switches follow
 a steering line that the bias block makes from en_a and kick, so every cell steers to dump in power-down and
-through the kick, and its line charges to the dump clamp's level before it joins out.
+through the kick, and its line charges to the dump clamp's level before it joins out. In the half range the bias
+block steers half of its x8 mirror to vdda, so each unit carries 100 nA, and the kick keeps half of its sinks and
+runs for more cycles (doc/notes/half_range.rst).
 
 ## Block diagram
 
@@ -231,11 +234,11 @@ with PDK_ROOT pointing nowhere `make sim BENCHES=op` stopped with exit status 2.
 
 | Bench | What it does | Run time at tt |
 |---|---|---|
-| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake; prints errors | 178 to 188 s |
-| linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py) | 35 to 87 s a sample |
-| fullscale | code 255 into the load | 5 to 6 s |
-| rout | code 255, LED node forced to 0.2 and 1.0 V | 5 to 6 s |
-| wake | code 255 loaded in power-down, 50 us of power-down with the clock stopped, pd released; prints t_wake_us, the error 100 ns after the kick and when ready rises, and the 1 uA node's step and time constant (benches/wake_post.py); then after 15 us awake 1 us of power-down with the clock running and a second wake, judged alike | 116 to 120 s |
+| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake, then a load while awake in the same range (at once) and one in the half range (held), a wake into the half range with its 18-cycle kick, and a held load back to the full range and its wake; prints errors | 178 to 188 s |
+| linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py); ten samples a corner in the full range, two in the half range | 35 to 87 s a sample |
+| fullscale | code 255 into the load, in both ranges | 5 to 6 s |
+| rout | code 255, LED node forced to 0.2 and 1.0 V, in both ranges | 5 to 6 s |
+| wake | code 255 loaded in power-down, 50 us of power-down with the clock stopped, pd released; prints t_wake_us, the error 100 ns after the kick and when ready rises, and the 1 uA node's step and time constant (benches/wake_post.py); then after 15 us awake 1 us of power-down with the clock running and a second wake, judged alike; runs in both ranges | 116 to 120 s |
 | wake_led | from a settled power-down, a wake at code 255 into the LED node held at its working voltage by a second 51 uA source; prints the charge pulled from the node and its dip | 26 to 30 s |
 | powerdown | pd raised at code 255; time until out is under 0.1 LSB, charge into out, peak of two unit mid nodes, and vdda current 20 to 25 us after pd | 71 to 81 s |
 | supply | vdda current at code 255 | 5 s |
@@ -244,9 +247,9 @@ with PDK_ROOT pointing nowhere `make sim BENCHES=op` stopped with exit status 2.
 | sequencing | vdda up with vddd at 0 V, pd high and then low; vddd ramping 10 us after vdda with pd high; a wake; vddd switched off while awake; vdda switched off and on with pd high, then a wake; prints vdda's current in each case | 210 to 220 s |
 | powerup | vddd ramping with pd high, en_a and kick from the kit's reset flop at transistor level, every code line high; peak output and vdda current | 22 to 24 s |
 | skew | en_a and kick driven 1 ns apart in both orders at a wake and at a pd during the kick; peak of the steering line, and its level after the kick | 80 to 87 s |
-| op | operating point from scratch at codes 255 and 0, awake and in power-down, each after a reset; counts the cases that needed gmin stepping, source stepping or a transient operating point (benches/op_post.py) | 11 to 12 s |
-| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; prints inl_diff_lsb (benches/model.py) | 81 to 121 s a sample |
-| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner; prints each cell's error against its weight | 7 to 19 s |
+| op | operating point from scratch at codes 255 and 0, awake and in power-down, each after a reset; counts the cases that needed gmin stepping, source stepping or a transient operating point (benches/op_post.py); runs in both ranges | 11 to 12 s |
+| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; the half range's cell currents are taken again with half_a high and compared with the model's one-hot currents; prints inl_diff_lsb and half_onehot_diff_na (benches/model.py) | 81 to 121 s a sample |
+| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner and in both ranges; prints each cell's error against its weight | 7 to 19 s |
 | logic | Icarus: self-checking testbench of mendac_ctrl against a reference model of the sequence table, and the reset test (benches/logic.py) | 1 s |
 | flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 146 s |
 | array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 5 to 6 s |

@@ -160,6 +160,28 @@ dump to out. The spike there, 1.29 mA at its peak and 0.65 pC above the final cu
 at the dump clamp's level flowing into an LED node that a driver which is off leaves near ground, and it
 brings that node toward its working level.
 
+## Full-scale ranges
+
+half_scale is written with load, like the code. Low selects 51.0 uA (200 nA LSB), high selects 25.5 uA (100 nA
+LSB), and reset selects 51.0 uA. The array, the switches and the codes are the same in both ranges: the bias
+block steers half of its x8 mirror from the vbp stack to vdda, so each unit carries 100 nA in place of 200 nA,
+and the kick keeps 18 of its 37 sinks, so it aims at the lower level. Half the sink current slews vbp more
+slowly, so the kick lasts KICK_CYCLES_HALF (18) cycles in the half range, and ready rises (1 + KICK_CYCLES_HALF +
+SETTLE_CYCLES) periods after the first edge that follows pd's fall.
+
+The range reaches the core on half_a, which changes only at a clock edge in OFF. You can write code and range
+together at any time:
+
+| Load | Effect |
+|---|---|
+| In power-down | Code and range apply at the next edge, and the wake comes up at both |
+| While awake, same range | The code applies at the next edge, as in one range alone |
+| While awake, other range | Code and range are held together, and the output keeps the old code in the old range until pd rises and the next wake applies both |
+
+A held load is dropped by a later load in the range in force, and by rst_n. The macro never shows a new code in
+the old range, so ready high always means that the output carries the code last applied in the range last
+applied.
+
 ## Power-down entry
 
 When pd rises, en_a falls and the steering line steers every cell to dump at once, without a clock, and the
@@ -264,10 +286,16 @@ section describes the drawing.
   CI on the flow's GDS, found one m3.6 minimum-area error at the code[2] pin, which the flow's routing check
   does not count.
 - Noise and supply rejection are not simulated yet. ngspice devices are silent in transient.
-- Corners beyond the four above were run once, outside CI, at eleven crossed corners (doc/crossed_corners.rst),
-  before the fail-safe enable, the settled wake and the steering line. They were not repeated for those, and the
-  sequencing, power-up, wake_led, skew and op benches have not run there. The linearity bench was not part of
-  the final crossed runs.
+- Corners beyond the four above were run once, outside CI, at eleven crossed corners in both ranges
+  (doc/crossed_corners.rst). The linearity bench was not part of those runs. Misses there are listed in that
+  record.
+- In the half range the settle, skew, sequencing, power-up, supply and bias-load benches were not run, and the
+  powerdown and wake_led benches ran only at the crossed corners and by hand at the four corners. The cell lines
+  charge to the dump clamp's level at 25.5 uA there, so a wake into an LED node held at the 51 uA level (0.81 to
+  0.85 V) pulls 0.084 to 0.099 pC and dips it by 31 to 50 mV at the four corners (wake_led bench with half_a
+  high, `signoff sim` by hand on the netlist of run S), and up to 0.104 pC at the crossed corners.
+- The half range's linearity rests on two mismatch samples a corner and on the model's spread over 2000 seeds
+  at the unit sigma of eight transistor samples.
 - The operating point converges by plain Newton at the four corners. Between them, at tt, ss and ff over 0 to
   70 C and 1.71 to 1.89 V, it converged in every case in ngspice's default mode, while in the HSPICE
   compatibility mode three awake cases at ff (code 255 at 0 C and 1.80 V, code 0 at 27 C and 1.80 V, code 255
