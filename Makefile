@@ -12,7 +12,7 @@ GMID_DIR  := $(BUILD)/gmid
 LOGIC_SOURCES := logic/mendac_ctrl.sv logic/mendac_ctrl_cosim.sv
 COSIM_FLAGS   := --top-module mendac_ctrl_cosim
 
-BENCHES   := function linearity fullscale rout wake wake_led powerdown supply settle biasload sequencing powerup skew op
+BENCHES   := function linearity fullscale rout wake wake_led powerdown supply settle biasload sequencing powerup skew skew_wake op
 CONFIGS   := $(wildcard signoff/*.toml)
 RUNS      := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -16,7 +16,7 @@ OUT = ROOT / "build" / "crossed"
 CONFIG_PATH = OUT / "crossed.toml"
 # The linearity rows are judged over mismatch at the locked corners, so a nominal sweep is left out here
 BENCHES = ("function", "fullscale", "rout", "wake", "wake_led", "powerdown", "supply", "settle", "biasload",
-           "sequencing", "powerup", "skew", "op")
+           "sequencing", "powerup", "skew", "skew_wake", "op")
 
 # Rows of benches that take the range but have no half-range row of their own, run again with half_a high
 HALF_COPIES = ("pd_out_tail", "pd_mid_peak", "pd_current", "wake_led_charge")

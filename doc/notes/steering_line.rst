@@ -50,6 +50,11 @@ transient. Two planted faults guard the change: with the switches back on en_a t
 pC at the four corners, and with the NOR's delay left out the skew bench reads 0.64 to 1.31 V on steer (CI run
 of commit 22c369a).
 
+The skew bench was later split in two, because its planted fault again ran four sequential runs of 100 to 125 s
+at the end of CI. benches/skew.sp keeps the two pd edges (B and D), where the undelayed line fails, in a 2.5 us
+transient, and benches/skew_wake.sp takes the two wake edges (A and C) and the steer_on check, with its own row
+steer_wake_glitch. Every edge, skew and limit is the same as before.
+
 Limit
 -----
 The lines end the kick at the dump clamp's level for the full 51 uA at every code, so they match an LED node

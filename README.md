@@ -79,7 +79,7 @@ wake releases both lines together.
 ## Results
 
 The figures below come from `signoff run signoff/mendac.toml` in the CI run of 2026-12-21 on a clean clone of
-commit 22c369a, whose verdict was SIGNOFF PASS. In that run the array is the extracted layout (Magic,
+commit 3784754, whose verdict was SIGNOFF PASS. In that run the array is the extracted layout (Magic,
 capacitance only) and the bias, switches, dump clamp and LED load are schematic, with junction areas and the
 estimated loads of the wires outside the array, and the logic runs in d_cosim. The model_agree row compares the
 Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the OpenROAD flow.
@@ -91,52 +91,74 @@ that corner.
 |---|---|---|---|---|
 | function_tt | 0 checks missed | 0 | (tt only) | function |
 | function | 0 checks missed | 0 | 0 at every corner | function |
-| dnl | ±0.5 LSB | 0.110 to 0.202 LSB over 10 samples | 0.210 LSB, ss_cold sample 10 | linearity |
-| inl | ±1.0 LSB | 0.092 to 0.343 LSB over 10 samples | 0.356 LSB, ss_cold sample 5 | linearity |
-| dnl_stretch (stretch) | ±0.25 LSB | 0.202 LSB | 0.210 LSB, ss_cold sample 10 | linearity |
+| dnl | ±0.5 LSB | 0.088 to 0.191 LSB over 10 samples | 0.196 LSB, ss_cold sample 6 | linearity |
+| inl | ±1.0 LSB | 0.114 to 0.253 LSB over 10 samples | 0.262 LSB, ss_cold sample 6 | linearity |
+| dnl_stretch (stretch) | ±0.25 LSB | 0.191 LSB | 0.196 LSB, ss_cold sample 6 | linearity |
 | full_scale | 49.47 to 52.53 uA | 50.97 uA | 50.78 uA (ss_cold) to 51.11 uA (ff_hot) | fullscale |
-| full_scale_mismatch (own row) | 49.47 to 52.53 uA | 50.73 to 51.24 uA | 50.53 uA (ss_cold sample 5) to 51.34 uA (ff_hot sample 6) | linearity |
+| full_scale_mismatch (own row) | 49.47 to 52.53 uA | 50.68 to 51.29 uA | 50.47 uA (ss_cold sample 1) to 51.40 uA (ff_hot sample 4) | linearity |
 | rout_step | 0.25 LSB at ss_cold | | 0.014 LSB | rout |
 | rout | 18 MOhm at ss_cold | | 280 MOhm | rout |
 | rout_ss_hot (own row) | 18 MOhm at ss_hot | | 243 MOhm | rout |
-| wake | 5 us | 1.59 us | 2.43 us (ss_cold) | wake |
+| wake | 5 us | 1.63 us | 2.43 us (ss_cold) | wake |
 | wake_ready_error (own row) | ±1 LSB | -0.08 LSB | -0.43 LSB (ss_hot) to +0.22 LSB (ff_hot) | wake |
-| wake_short_ready_error (own row) | ±1 LSB | +0.004 LSB | -0.21 LSB (ss_hot) to +0.14 LSB (ff_hot) | wake |
+| wake_short_ready_error (own row) | ±1 LSB | +0.005 LSB | -0.22 LSB (ss_hot) to +0.14 LSB (ff_hot) | wake |
 | wake_led_charge (own row) | 0.1 pC | 0.022 pC | 0.036 pC (ff_hot) | wake_led |
 | pd_current | 200 nA at ff_hot | | 6.9 nA | powerdown |
 | pd_out_tail (own row) | 1 us | 0.15 us | 0.17 us (ss_hot) | powerdown |
 | pd_mid_peak (own row) | vdda + 100 mV | vdda + 0.005 mV | vdda + 0.005 mV (tt) | powerdown |
-| pd_no_logic_supply (own row) | 200 nA | 13.8 nA | 15.9 nA (ff_hot) | sequencing |
+| pd_no_logic_supply (own row) | 200 nA | 13.9 nA | 16.0 nA (ff_hot) | sequencing |
 | pd_logic_powerup (own row) | 20 nA | 0.03 nA | 0.04 nA (ff_hot) | powerup |
-| steer_glitch (own row) | 0.3 V | 1.3 mV | 1.4 mV (ff_hot) | skew |
-| steer_on (own row) | at least 1.5 V | 1.80 V | 1.71 V (ss_cold, ss_hot) | skew |
+| steer_glitch (own row) | 0.3 V | FIG_SG_TT | FIG_SG_W | skew |
+| steer_wake_glitch (own row) | 0.3 V | 1.47 to 1.86 pCG_TT | 1.47 to 1.86 pCG_W | skew_wake |
+| steer_on (own row) | at least 1.5 V | 1.80 V | 1.71 V (ss_cold, ss_hot) | skew_wake |
 | op_plain_newton (own row) | 0 points | 0 | 0 at every corner | op |
 | supply | 130 uA at tt | 64.5 uA | (tt only) | supply |
-| settle_stretch (stretch) | 200 ns | 104 ns | 129 ns (ss_hot) | settle |
-| bias_load (own row) | 30 pF | 24.7 pF | 25.4 pF (ss_cold) | biasload |
-| model_agree | 0.15 LSB at tt | 0.00043 to 0.00044 LSB over 3 samples | (tt only) | model |
+| settle_stretch (stretch) | 200 ns | 105 ns | 127 ns (ss_hot) | settle |
+| bias_load (own row) | 30 pF | 24.7 pF | 25.5 pF (ss_cold) | biasload |
+| model_agree | 0.15 LSB at tt | 0.00043 to 0.00045 LSB over 3 samples | (tt only) | model |
 | cell_weight (own row) | 0.5 LSB | 0.00001 LSB | 0.00001 LSB | cells |
 | logic_bench | 0 checks failed | 0 | (one run) | logic |
 | logic_reset | 0 unknown outputs | 0 | (one run) | logic |
-| flow_setup | 0 ns | 66.38 ns | slow and fast libraries, 5% derate | flow |
-| flow_hold | 0 ns | 0.145 ns | slow and fast libraries, 5% derate | flow |
+| flow_setup | 0 ns | 66.25 ns | slow and fast libraries, 5% derate | flow |
+| flow_hold | 0 ns | 0.116 ns | slow and fast libraries, 5% derate | flow |
 | flow_violations | 0 | 0 | (one run) | flow |
+
+The half range has rows of its own, each held to the specification's figure in its 100 nA LSB, and judged in
+the same run:
+
+| Row | Limit | At tt | Worst over corners | Bench |
+|---|---|---|---|---|
+| full_scale_half | 24.735 to 26.265 uA | 25.49 uA | 25.40 uA (ss_cold) to 25.53 uA (ff_hot) | fullscale |
+| full_scale_mismatch_half | 24.735 to 26.265 uA | 25.32 to 25.41 uA | 25.22 uA (ss_cold sample 1) to 25.45 uA (ff_hot sample 2) | linearity |
+| dnl_half | ±0.5 LSB | 0.127 to 0.227 LSB over 2 samples | 0.238 LSB, ss_cold sample 1 | linearity |
+| inl_half | ±1.0 LSB | 0.171 to 0.233 LSB over 2 samples | 0.245 LSB, ss_cold sample 1 | linearity |
+| rout_step_half | 0.25 LSB | 0.006 LSB | 0.0066 LSB (ss_hot) | rout |
+| wake_half | 5 us | 2.38 us | 3.15 us (ss_hot) | wake |
+| wake_half_ready_error | ±1 LSB | +0.04 LSB | -0.14 LSB (ss_cold) to +0.26 LSB (ff_hot) | wake |
+| wake_half_short_ready_error | ±1 LSB | +0.05 LSB | -0.06 LSB (ss_cold) to +0.17 LSB (ff_hot) | wake |
+| op_plain_newton_half | 0 points | 0 | 0 at every corner | op |
+| cell_weight_half | 0.5 LSB | 0.00002 LSB | 0.00002 LSB | cells |
+| model_agree_half | 1 nA at tt | 0.00020 to 0.00027 nA over 3 samples | (tt only) | model |
 
 The linearity rows hold over ten fixed-seed mismatch samples at each corner. `signoff sim signoff/mendac.toml
 linearity --corner tt` repeats the ten samples at tt. The plot shows the transfer curve, DNL and INL of sample
-5, the one with the largest INL at tt (`make plots` draws it from that run's sweep). The kit draws
-mismatch per instance in netlist order, and the steering line and the split dummy added devices to the bias
-block, so every unit drew again: the samples differ from those of earlier runs, and the worst DNL moved from
-0.215 to 0.210 LSB with no change to the array.
+5 of an earlier run (`make plots` draws it from a run's sweep). The kit draws mismatch per instance in netlist
+order, and the half range split the x8 leg and added its switches to the bias block, so every unit drew again:
+the samples differ from those of earlier runs, and the worst DNL moved from 0.210 to 0.196 LSB with no change to
+the array. The half range's linearity rows hold over two samples a corner, and its spread over 2000 seeds is a
+model figure: worst DNL 0.406 LSB and worst INL 0.585 LSB at a unit sigma of 1.86% (doc/spread.rst, `make
+spread` on 2026-12-21).
 
 The wake bench starts from 50 us of power-down with the clock stopped, so its first wake is one between LED
 pulses (doc/notes/settled_wake.rst). After 15 us awake it powers down for 1 us with the clock running and
-wakes again, which the vbc leg's own dummy keeps within 0.21 LSB when ready rises
-(doc/notes/short_power_down.rst). The wake_led bench wakes from a settled power-down into an LED node that a
+wakes again, which the vbc leg's own dummy keeps within 0.22 LSB when ready rises
+(doc/notes/short_power_down.rst). With half_a high the same bench wakes with the 18-cycle kick, and both wakes
+are within 0.26 LSB when ready rises (doc/notes/half_range.rst). The wake_led bench wakes from a settled power-down into an LED node that a
 second 51 uA source holds at its working voltage (0.81 to 0.85 V), and the steering line keeps the charge
 pulled from it at 0.036 pC or less, against 1.35 to 1.68 pC before (doc/notes/steering_line.rst). A node held
-higher, at 0.95 to 0.97 V, loses 0.13 pC, which the datasheet states as a limit. The skew bench drives en_a and
-kick 1 ns apart in both orders at a wake and at a pd during the kick, and steer stays within 1.4 mV of ground.
+higher, at 0.95 to 0.97 V, loses 0.13 pC, which the datasheet states as a limit. The skew and skew_wake benches
+drive en_a and kick 1 ns apart in both orders at a pd during the kick and at a wake, and steer stays within
+FIG_STEER_MAX of ground.
 The op bench solves codes 0 and 255, awake and in power-down, from scratch by plain Newton at every corner
 (doc/notes/operating_point.rst). The powerdown bench now starts powered down, because the logic
 and Verilator start at 0 and en_a low is power-down, so the unit mid nodes rest at vdda before the first wake,
@@ -147,18 +169,26 @@ deck, which then sweeps every code, and runs the Verilog-A model with them into 
 review). Over 2000 seeds drawn from the measured unit sigma, the model's DNL and INL spread is recorded in
 doc/spread.rst (`make spread`, outside CI).
 
-Five planted faults were caught in the same run: the circuit fault tests/faults/vbc_clamp_on_enable.patch by
-pd_mid_peak (the mid node 510 to 624 mV above vdda at the four corners), the circuit fault
-tests/faults/core_binary_lines_reversed.patch, which moves the model's binary cell currents, by cell_weight (7.0
-LSB at every corner), the circuit fault tests/faults/switches_on_enable.patch by wake_led_charge (1.47 to 1.86
-pC), the circuit fault tests/faults/steer_rise_undelayed.patch by steer_glitch (0.64 to 1.31 V), and the logic
-fault tests/faults/ctrl_decode_off_by_one.patch by logic_bench (5233 checks failed).
+Seven planted faults were caught in the same run:
+
+| Fault | Caught by | Figure |
+|---|---|---|
+| tests/faults/vbc_clamp_on_enable.patch (circuit) | pd_mid_peak | mid node 510 to 624 mV above vdda at the four corners |
+| tests/faults/core_binary_lines_reversed.patch (circuit, moves the model's binary cell currents) | cell_weight | 7.0 LSB at every corner |
+| tests/faults/switches_on_enable.patch (circuit) | wake_led_charge | 1.47 to 1.86 pC |
+| tests/faults/steer_rise_undelayed.patch (circuit) | steer_glitch | FIG_STEER |
+| tests/faults/range_steer_swapped.patch (circuit, the range's steering switches swapped) | full_scale_half | 50.78 to 51.11 uA with half_a high |
+| tests/faults/ctrl_decode_off_by_one.patch (logic) | logic_bench | 5551 checks failed |
+| tests/faults/ctrl_range_at_once.patch (logic, a range change applied at once while awake) | logic_bench | 4638 checks failed |
 
 ![Transfer curve, DNL and INL at tt, mismatch sample 5, extracted array](doc/linearity_tt.png)
 
-Every bench was also run once at eleven crossed corners of process, supply, temperature, passives and a
-logic supply apart from vdda, outside CI, and met every row there (doc/crossed_corners.rst). Those runs were made
-before the fail-safe enable, the settled wake and the steering line, and were not repeated for them.
+Every bench but linearity was also run once at eleven crossed corners of process, supply, temperature,
+passives and a logic supply apart from vdda, in both ranges, outside CI (doc/crossed_corners.rst, 2026-12-21).
+333 of 341 row figures met their limits. The misses are four operating points that fell to gmin stepping, the
+half-range copy of the LED-wake charge at two crossings (0.104 and 0.111 pC against 0.1 pC), and one check of
+the function bench at ss_hv_cold, where the vbc delay outlasts the window of its power-down current check. The
+record gives each cause.
 
 ## Layout
 
@@ -234,7 +264,7 @@ with PDK_ROOT pointing nowhere `make sim BENCHES=op` stopped with exit status 2.
 
 | Bench | What it does | Run time at tt |
 |---|---|---|
-| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake, then a load while awake in the same range (at once) and one in the half range (held), a wake into the half range with its 18-cycle kick, and a held load back to the full range and its wake; prints errors | 178 to 188 s |
+| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake, then a load while awake in the same range (at once) and one in the half range (held), a wake into the half range with its 18-cycle kick, and a held load back to the full range; prints errors | 178 to 188 s |
 | linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py); ten samples a corner in the full range, two in the half range | 35 to 87 s a sample |
 | fullscale | code 255 into the load, in both ranges | 5 to 6 s |
 | rout | code 255, LED node forced to 0.2 and 1.0 V, in both ranges | 5 to 6 s |
@@ -246,7 +276,8 @@ with PDK_ROOT pointing nowhere `make sim BENCHES=op` stopped with exit status 2.
 | biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 11 to 19 s |
 | sequencing | vdda up with vddd at 0 V, pd high and then low; vddd ramping 10 us after vdda with pd high; a wake; vddd switched off while awake; vdda switched off and on with pd high, then a wake; prints vdda's current in each case | 210 to 220 s |
 | powerup | vddd ramping with pd high, en_a and kick from the kit's reset flop at transistor level, every code line high; peak output and vdda current | 22 to 24 s |
-| skew | en_a and kick driven 1 ns apart in both orders at a wake and at a pd during the kick; peak of the steering line, and its level after the kick | 80 to 87 s |
+| skew | en_a and kick falling 1 ns apart in both orders at a pd during the kick; peak of the steering line | FIG_SKEW_T |
+| skew_wake | en_a and kick rising 1 ns apart in both orders at a wake; peak of the steering line, and its level after the kick | FIG_SKEWW_T |
 | op | operating point from scratch at codes 255 and 0, awake and in power-down, each after a reset; counts the cases that needed gmin stepping, source stepping or a transient operating point (benches/op_post.py); runs in both ranges | 11 to 12 s |
 | model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; the half range's cell currents are taken again with half_a high and compared with the model's one-hot currents; prints inl_diff_lsb and half_onehot_diff_na (benches/model.py) | 81 to 121 s a sample |
 | cells | the cell currents and output conductance of the model deck alone, nominal, at every corner and in both ranges; prints each cell's error against its weight | 7 to 19 s |

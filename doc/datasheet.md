@@ -69,53 +69,78 @@ Magic (capacitance only), with the bias, switches, dump clamp and LED load as sc
 estimated wire loads, and the logic in d_cosim. The array is the only drawn block. "Model" means the Verilog-A
 model or its Python equations. The runs are:
 
-- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit 22c369a, 2026-12-21, verdict
+- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit 3784754, 2026-12-21, verdict
   SIGNOFF PASS.
 - A: `signoff run signoff/array.toml` in the same CI run, verdict SIGNOFF PASS.
-- P: `python3 tools/spread.py --no-sim --seeds 2000 --samples 8` on the eight transistor samples that `make spread`
-  ran on 2026-12-20 (doc/spread.rst), before the fail-safe enable and the steering line changed the netlist's
-  order and so every unit's mismatch draw.
+- P: `make spread SPREAD_JOBS=2` on 2026-12-21 (doc/spread.rst): eight transistor samples of the model bench at
+  tt and 2000 seeds of the model in each range. The samples ran on the netlist before the first half of the x8
+  leg got its 2 um switch, a change that moves no unit's current and no mismatch draw.
 - D: probe decks run by hand on 2026-12-20 from copies of the op bench and of a short wake deck, recorded in
-  doc/notes/operating_point.rst and doc/notes/steering_line.rst, on the netlist of run S.
+  doc/notes/operating_point.rst and doc/notes/steering_line.rst, before the half range.
 - L: `make layout` on 2026-12-20 (tools/draw_array.py).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 8 | | bits | | |
-| LSB | endpoint fit, 40 mismatch samples | 198.2 | 198.9 to 200.9 | 201.3 | nA | extracted | S |
+| LSB | endpoint fit, 40 mismatch samples | 197.9 | 198.7 to 201.1 | 201.6 | nA | extracted | S |
 | Full-scale current | code 255, nominal | 50.78 | 50.97 | 51.11 | uA | extracted | S |
-| Full-scale current | code 255, 40 mismatch samples | 50.53 | | 51.34 | uA | extracted | S |
+| Full-scale current | code 255, 40 mismatch samples | 50.47 | | 51.40 | uA | extracted | S |
 | Zero-scale current | code 0, 40 mismatch samples | 0.028 | 0.031 | 0.036 | nA | extracted | S |
-| DNL, absolute, worst code | 40 mismatch samples | 0.098 | 0.110 to 0.202 | 0.210 | LSB | extracted | S |
-| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.082 | 0.092 to 0.343 | 0.356 | LSB | extracted | S |
-| DNL, absolute, worst code | 2000 seeds, unit sigma 1.58% from 8 transistor samples | | 0.166 mean | 0.344 | LSB | model | P |
-| INL, absolute, worst code | 2000 seeds, as above | | 0.222 mean | 0.496 | LSB | model | P |
+| DNL, absolute, worst code | 40 mismatch samples | 0.079 | 0.088 to 0.191 | 0.196 | LSB | extracted | S |
+| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.102 | 0.114 to 0.253 | 0.262 | LSB | extracted | S |
+| DNL, absolute, worst code | 2000 seeds, unit sigma 1.40% from 8 transistor samples | | 0.147 mean | 0.305 | LSB | model | P |
+| INL, absolute, worst code | 2000 seeds, as above | | 0.197 mean | 0.440 | LSB | model | P |
 | Output resistance | code 255, out 0.2 to 1.0 V | 243 (ss_hot) | | | MOhm | extracted | S |
 | Output current change | code 255, out 0.2 to 1.0 V, ss_cold | | 0.014 | | LSB | extracted | S |
-| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 1.59 | 1.59 | 2.43 | us | extracted | S |
-| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 3.507 | 3.511 | 3.519 | us | extracted | S |
+| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 1.63 | 1.63 | 2.43 | us | extracted | S |
+| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 3.508 | 3.509 | 3.510 | us | extracted | S |
 | Output error when ready rises | code 255, after 50 us of power-down | -0.43 | -0.08 | +0.22 | LSB | extracted | S |
-| Wake time to +-1 LSB | code 255, after 15 us awake and 1 us of power-down, clock running | 1.70 | 1.70 | 2.16 | us | extracted | S |
-| Output error when ready rises | code 255, after 15 us awake and 1 us of power-down | -0.21 | +0.004 | +0.14 | LSB | extracted | S |
+| Wake time to +-1 LSB | code 255, after 15 us awake and 1 us of power-down, clock running | 1.72 | 1.72 | 2.16 | us | extracted | S |
+| Output error when ready rises | code 255, after 15 us awake and 1 us of power-down | -0.22 | +0.005 | +0.14 | LSB | extracted | S |
 | Charge pulled from the LED node | code 255, from a settled power-down, node held at 0.81 to 0.85 V by a second 51 uA source | 0.012 | 0.022 | 0.036 | pC | extracted | S |
-| Dip of the LED node | as above | 5.0 | 10.4 | 19.3 | mV | extracted | S |
+| Dip of the LED node | as above | 5.0 | 10.5 | 19.1 | mV | extracted | S |
 | Charge pulled from the LED node | code 255, node held at 0.95 to 0.97 V by a second 102 uA source, ss_cold and ff_hot | 0.128 | | 0.130 | pC | extracted | D |
-| Steering line, peak | en_a and kick 1 ns apart in either order, at a wake and at pd during the kick | 0.9 | 1.3 | 1.4 | mV | extracted | S |
+| Steering line, peak | en_a and kick 1 ns apart in either order, at a wake and at pd during the kick | 0.9 | 1.0 | 1.6 | mV | extracted | S |
 | Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 0 | of 4 | extracted | S |
-| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 103.9 | 104.5 | 129.0 | ns | extracted | S |
+| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 104.4 | 105.2 | 127.4 | ns | extracted | S |
 | Supply current of vdda | code 255 | | 64.5 | | uA | extracted | S |
 | Supply current of vdda | power-down, 20 to 25 us after pd | 4.7 | 5.4 | 6.9 | nA | extracted | S |
-| Supply current of vdda | vddd at 0 V, pd high | 12.4 | 13.8 | 15.9 | nA | extracted | S |
-| Supply current of vdda | vddd switched off while awake, 20 us later | 4.9 | 5.6 | 6.8 | nA | extracted | S |
+| Supply current of vdda | vddd at 0 V, pd high | 12.4 | 13.9 | 16.0 | nA | extracted | S |
+| Supply current of vdda | vddd switched off while awake, 20 us later | 4.9 | 5.6 | 6.9 | nA | extracted | S |
 | Supply current of vdda, peak | vdda ramping 0 to its level in 2 us, pd high | 3.8 | 4.1 | 4.9 | uA | extracted | S |
 | Output current, peak | vddd ramping 0 to its level in 10 us, pd high, code lines high | 0.028 | 0.032 | 0.036 | nA | extracted | S |
 | Output current in power-down | 20 to 25 us after pd | 0.12 | 0.13 | 0.15 | nA | extracted | S |
-| Output below 0.1 LSB after pd rises | code 255 | 0.138 | 0.146 | 0.170 | us | extracted | S |
-| Charge into out after pd rises | code 255, to 25 us | 0.148 | 0.148 | 0.172 | pC | extracted | S |
+| Output below 0.1 LSB after pd rises | code 255 | 0.143 | 0.148 | 0.169 | us | extracted | S |
+| Charge into out after pd rises | code 255, to 25 us | 0.157 | 0.161 | 0.184 | pC | extracted | S |
 | Peak of a unit mid node, relative to vdda | from power-down through a wake and power-down | -0.19 | +0.005 | +0.005 | mV | extracted | S |
-| Bias line capacitance, larger of vbp and vbc | kick on and off | 23.9 | 24.7 | 25.4 | pF | extracted | S |
-| Model INL against transistor INL | tt, 3 mismatch samples, same deck and seed | 0.00043 | | 0.00044 | LSB | model and extracted | S |
+| Bias line capacitance, larger of vbp and vbc | kick on and off | 23.9 | 24.7 | 25.5 | pF | extracted | S |
+| Model INL against transistor INL | tt, 3 mismatch samples, same deck and seed | 0.00043 | | 0.00045 | LSB | model and extracted | S |
 | Array area | drawn, with the dummy and substrate rings | | 0.0297 | | mm2 | layout | L |
+
+In the half range (half_scale high) the LSB is 100 nA, and every figure in LSB is in that LSB. The linearity rows
+hold over two fixed-seed mismatch samples at each corner:
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| LSB | endpoint fit, 8 mismatch samples | 98.89 | 99.30 to 99.64 | 99.81 | nA | extracted | S |
+| Full-scale current | code 255, nominal | 25.40 | 25.49 | 25.53 | uA | extracted | S |
+| Full-scale current | code 255, 8 mismatch samples | 25.22 | | 25.45 | uA | extracted | S |
+| DNL, absolute, worst code | 8 mismatch samples | 0.112 | 0.127 to 0.227 | 0.238 | LSB | extracted | S |
+| INL, absolute, worst code, endpoint fit | 8 mismatch samples | 0.151 | 0.171 to 0.233 | 0.245 | LSB | extracted | S |
+| DNL, absolute, worst code | 2000 seeds, unit sigma 1.86% from 8 transistor samples | | 0.195 mean | 0.406 | LSB | model | P |
+| INL, absolute, worst code | 2000 seeds, as above | | 0.261 mean | 0.585 | LSB | model | P |
+| Output resistance | code 255, out 0.2 to 1.0 V | 1219 (ss_hot) | 1334 | | MOhm | extracted | S |
+| Output current change | code 255, out 0.2 to 1.0 V | 0.0057 | 0.0060 | 0.0066 | LSB | extracted | S |
+| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 2.38 | 2.38 | 3.15 | us | extracted | S |
+| ready after pd falls | KICK_CYCLES_HALF 18, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 4.306 | 4.316 | 4.317 | us | extracted | S |
+| Output error when ready rises | code 255, after 50 us of power-down | -0.14 | +0.04 | +0.26 | LSB | extracted | S |
+| Output error 100 ns after the kick | code 255, after 50 us of power-down | -17.6 | -8.7 | -0.04 | LSB | extracted | S |
+| Wake time to +-1 LSB | code 255, after 15 us awake and 1 us of power-down, clock running | 2.37 | 2.37 | 3.21 | us | extracted | S |
+| Output error when ready rises | code 255, after 15 us awake and 1 us of power-down | -0.06 | +0.05 | +0.17 | LSB | extracted | S |
+| Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 0 | of 4 | extracted | S |
+| Supply current of vdda | code 255, operating point | 38.7 | 38.9 | 39.1 | uA | extracted | S |
+| Unit current | cells bench, nominal | 99.60 | 99.97 | 100.13 | nA | extracted | S |
+| Model one-hot currents against the transistors' | tt, 3 mismatch samples, worst line | 0.00020 | | 0.00027 | nA | model and extracted | S |
 
 The LSB, DNL and INL rows give, for Typ, the range over the ten samples at tt. The output resistance and the output
 current change are held at ss_cold by the specification, and ss_hot gives the lower resistance, so the table
@@ -138,19 +163,23 @@ bias lines for KICK_CYCLES cycles, waits SETTLE_CYCLES cycles and raises ready.
 A load updates the 19 decoded lines at the next clock edge in every state, so you can write the code while the
 macro is powered down and it wakes at that code. ready rises (1 + KICK_CYCLES + SETTLE_CYCLES) clock periods
 after the first clock edge that follows pd falling, so with the defaults of 10 and 24 at 10 MHz it rises 3.5 to
-3.6 us after pd falls. Every cell steers to dump through the kick, so the output stays at zero until the kick
+3.6 us after pd falls. In the half range KICK_CYCLES_HALF (18) replaces KICK_CYCLES, and ready rises 4.3 to 4.4 us
+after pd falls. Every cell steers to dump through the kick, so the output stays at zero until the kick
 ends and then steps to the code. Between LED pulses the macro sits in power-down for milliseconds, often with
-the clock stopped, and from such a settled power-down the output is within 1 LSB of its final value 1.59 us (tt)
+the clock stopped, and from such a settled power-down the output is within 1 LSB of its final value 1.63 us (tt)
 to 2.43 us (ss_cold) after pd falls, and within -0.43 to +0.22 LSB when ready rises. The error 100 ns after the
-kick ends is -0.9 LSB (ss_cold) to +19.2 LSB (ss_hot). After 15 us awake and a power-down of 1 us, shorter than
-the vbc delay, the output is within 1 LSB after 1.70 to 2.16 us and within -0.21 to +0.14 LSB when ready rises
-(run S, wake bench, with pd falling 4 ns before a clock edge, which gives the earliest ready).
+kick ends is -0.5 LSB (ss_cold) to +19.9 LSB (ss_hot). After 15 us awake and a power-down of 1 us, shorter than
+the vbc delay, the output is within 1 LSB after 1.72 to 2.16 us and within -0.22 to +0.14 LSB when ready rises.
+In the half range the output is within 1 LSB after 2.38 to 3.15 us and within -0.14 to +0.26 LSB when ready
+rises, and after the short power-down within 1 LSB after 2.37 to 3.21 us and within -0.06 to +0.17 LSB (run S,
+wake bench, with pd falling 4 ns before a clock edge, which gives the earliest ready).
 
 Through the kick the cell lines charge to the dump clamp's level, which is about the level of out at the same
 current, so a wake into an LED node that another source already holds near 0.81 to 0.85 V (51 uA) pulls at most
 0.036 pC from it and dips it by 19 mV or less (run S, wake_led bench). The lines reach the level of the full 51 uA
 at every code, so a node held higher loses more: at 0.95 to 0.97 V (102 uA) the charge is 0.128 to 0.130 pC and
-the dip 50 to 71 mV at code 255 (run D).
+the dip 50 to 71 mV at code 255 (run D). In the half range the lines reach the level of 25.5 uA, so a node held
+at the 51 uA level loses 0.084 to 0.099 pC (see What is not verified).
 
 ![Wake at code 255 after 50 us of power-down, tt, extracted array](wake_tt.png)
 
@@ -237,38 +266,44 @@ transistor sweep in the model bench, because its linearity is judged by the line
 
 The cells bench takes the same parameters at every corner on the nominal netlist (run S):
 
-| Corner | Unit current (nA) | gout (nS) | izero at out = 0.8 V (nA) | Worst cell weight error (LSB) |
-|---|---|---|---|---|
-| tt | 199.89 | 3.46 | 0.019 | 0.00001 |
-| ss_cold | 199.14 | 3.57 | 0.017 | 0.00001 |
-| ss_hot | 200.02 | 4.11 | 0.019 | 0.00001 |
-| ff_hot | 200.45 | 3.39 | 0.022 | 0.00001 |
+| Corner | Unit current (nA) | gout (nS) | izero at out = 0.8 V (nA) | Worst cell weight error (LSB) | Half range: unit current (nA) | Half range: gout (nS) |
+|---|---|---|---|---|---|---|
+| tt | 199.89 | 3.46 | 0.019 | 0.00001 | 99.97 | 0.75 |
+| ss_cold | 199.14 | 3.57 | 0.017 | 0.00001 | 99.60 | 0.70 |
+| ss_hot | 200.02 | 4.11 | 0.019 | 0.00001 | 100.05 | 0.82 |
+| ff_hot | 200.45 | 3.39 | 0.022 | 0.00001 | 100.13 | 0.80 |
 
-Over the three mismatch samples of the model bench the unit sigma is 1.05 to 1.56%, and the worst cell is 0.09
-to 0.12 LSB from its weight.
+The half range's worst cell weight error is 0.00002 LSB of its own LSB at every corner. Over the three mismatch
+samples of the model bench the unit sigma is 1.23 to 1.65% in the full range and 1.64 to 2.19% in the half
+range, and the worst cell is 0.10 to 0.17 LSB and 0.14 to 0.23 LSB from its weight.
 
 ## DNL and INL spread
 
-`make spread` runs the model bench over eight mismatch samples at tt, pools the unary cells into a unit
-sigma, and draws the 255 units from it for 2000 seeds with the model's equations. doc/spread.rst records the
-command and the result, and these are model figures with independent units and no gradient. The unit sigma of
-the eight samples is 1.58%, against the 1.5% that the unit was sized for.
+`make spread` runs the model bench over eight mismatch samples at tt, pools the unary cells of each range into a
+unit sigma, and draws the 255 units from it for 2000 seeds with the model's equations (run P). doc/spread.rst
+records the command and the result, and these are model figures with independent units and no gradient. The
+unit sigma of the eight samples is 1.40% in the full range, against the 1.5% that the unit was sized for, and
+1.86% in the half range, where each unit runs at 100 nA, nearer moderate inversion. DNL and INL are in each
+range's own LSB.
 
-| Figure | Worst over 2000 seeds (LSB) | Mean (LSB) | Seeds within 0.5 LSB | Seeds within 0.25 LSB |
-|---|---|---|---|---|
-| Absolute DNL, worst code | 0.344 | 0.166 | 100.00% | 94.35% |
-| Absolute INL, worst code | 0.496 | 0.222 | 100.00% | 70.70% |
+| Range | Figure | Worst over 2000 seeds (LSB) | Mean (LSB) | Seeds within 0.5 LSB | Seeds within 0.25 LSB |
+|---|---|---|---|---|---|
+| 51.0 uA | Absolute DNL, worst code | 0.305 | 0.147 | 100.00% | 98.20% |
+| 51.0 uA | Absolute INL, worst code | 0.440 | 0.197 | 100.00% | 82.75% |
+| 25.5 uA | Absolute DNL, worst code | 0.406 | 0.195 | 100.00% | 83.75% |
+| 25.5 uA | Absolute INL, worst code | 0.585 | 0.261 | 99.05% | 49.55% |
 
 ![Worst DNL and INL over the seeds of the model](spread.png)
 
 ## Logic
 
 mendac_ctrl is synthesisable SystemVerilog. Its testbench in Icarus compares every output with a reference model
-of the sequence table over directed cases and 5000 random cycles (47282 checks, no failure), and its reset test
-finds no unknown output after reset (run S, logic bench). The stock OpenROAD flow on sky130hd places and routes
-it at 10 MHz in 70.3 by 70.3 um with no routing or antenna violation, and with 66.4 ns of setup slack and 0.145
-ns of hold slack at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate (run
-S, flow bench).
+of the sequence table over directed cases and 5000 random cycles with the range written at random, both kick
+counts and the held range change among them (71258 checks, no failure), and its reset test finds no unknown
+output after reset and no held load that survives it (run S, logic bench). The stock OpenROAD flow on sky130hd
+places and routes it at 10 MHz in 85.6 by 85.6 um with no routing or antenna violation, and with 66.3 ns of setup
+slack and 0.116 ns of hold slack at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a
+5% derate (run S, flow bench).
 
 ## Layout
 
