@@ -102,7 +102,7 @@ spread: all
 
 # Draw the datasheet's plots from the last sign-off run of signoff/mendac.toml
 SIGNOFF_RUN ?= $(BUILD)/signoff/mendac
-PLOT_SAMPLE ?= 5
+PLOT_SAMPLE ?= 6
 
 plots:
 	$(PYTHON) tools/plot_linearity.py $(SIGNOFF_RUN)/spec/linearity/tt_sample_$(PLOT_SAMPLE)/linearity.dat \

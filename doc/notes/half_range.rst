@@ -54,7 +54,7 @@ awake. A load while awake that changes the range is held, code and range togethe
 which the wake synchroniser always gives before en_a rises. A load that keeps the range applies at once and
 drops any held load. The function bench loads code 64 in the full range while awake (at once), then code 200
 in the half range (held, the output stays at code 64), wakes into 20.0 uA with an 18-cycle kick, then holds a
-load of code 255 in the full range until the next wake.
+load of code 255 in the full range to the end of the bench, with the output at 20.0 uA and half_a high.
 
 Operating point
 ---------------

@@ -79,7 +79,7 @@ wake releases both lines together.
 ## Results
 
 The figures below come from `signoff run signoff/mendac.toml` in the CI run of 2026-12-21 on a clean clone of
-commit 3784754, whose verdict was SIGNOFF PASS. In that run the array is the extracted layout (Magic,
+commit 322fac7, whose verdict was SIGNOFF PASS. In that run the array is the extracted layout (Magic,
 capacitance only) and the bias, switches, dump clamp and LED load are schematic, with junction areas and the
 estimated loads of the wires outside the array, and the logic runs in d_cosim. The model_agree row compares the
 Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the OpenROAD flow.
@@ -108,8 +108,8 @@ that corner.
 | pd_mid_peak (own row) | vdda + 100 mV | vdda + 0.005 mV | vdda + 0.005 mV (tt) | powerdown |
 | pd_no_logic_supply (own row) | 200 nA | 13.9 nA | 16.0 nA (ff_hot) | sequencing |
 | pd_logic_powerup (own row) | 20 nA | 0.03 nA | 0.04 nA (ff_hot) | powerup |
-| steer_glitch (own row) | 0.3 V | FIG_SG_TT | FIG_SG_W | skew |
-| steer_wake_glitch (own row) | 0.3 V | 1.47 to 1.86 pCG_TT | 1.47 to 1.86 pCG_W | skew_wake |
+| steer_glitch (own row) | 0.3 V | 1.1 mV | 1.4 mV (ff_hot) | skew |
+| steer_wake_glitch (own row) | 0.3 V | 0.6 mV | 1.6 mV (ff_hot) | skew_wake |
 | steer_on (own row) | at least 1.5 V | 1.80 V | 1.71 V (ss_cold, ss_hot) | skew_wake |
 | op_plain_newton (own row) | 0 points | 0 | 0 at every corner | op |
 | supply | 130 uA at tt | 64.5 uA | (tt only) | supply |
@@ -142,8 +142,8 @@ the same run:
 
 The linearity rows hold over ten fixed-seed mismatch samples at each corner. `signoff sim signoff/mendac.toml
 linearity --corner tt` repeats the ten samples at tt. The plot shows the transfer curve, DNL and INL of sample
-5 of an earlier run (`make plots` draws it from a run's sweep). The kit draws mismatch per instance in netlist
-order, and the half range split the x8 leg and added its switches to the bias block, so every unit drew again:
+6, the one with the largest INL at tt (`make plots` draws it from that run's sweep). The kit draws mismatch per
+instance in netlist order, and the half range split the x8 leg and added its switches to the bias block, so every unit drew again:
 the samples differ from those of earlier runs, and the worst DNL moved from 0.210 to 0.196 LSB with no change to
 the array. The half range's linearity rows hold over two samples a corner, and its spread over 2000 seeds is a
 model figure: worst DNL 0.406 LSB and worst INL 0.585 LSB at a unit sigma of 1.86% (doc/spread.rst, `make
@@ -158,7 +158,7 @@ second 51 uA source holds at its working voltage (0.81 to 0.85 V), and the steer
 pulled from it at 0.036 pC or less, against 1.35 to 1.68 pC before (doc/notes/steering_line.rst). A node held
 higher, at 0.95 to 0.97 V, loses 0.13 pC, which the datasheet states as a limit. The skew and skew_wake benches
 drive en_a and kick 1 ns apart in both orders at a pd during the kick and at a wake, and steer stays within
-FIG_STEER_MAX of ground.
+1.6 mV of ground.
 The op bench solves codes 0 and 255, awake and in power-down, from scratch by plain Newton at every corner
 (doc/notes/operating_point.rst). The powerdown bench now starts powered down, because the logic
 and Verilator start at 0 and en_a low is power-down, so the unit mid nodes rest at vdda before the first wake,
@@ -176,12 +176,12 @@ Seven planted faults were caught in the same run:
 | tests/faults/vbc_clamp_on_enable.patch (circuit) | pd_mid_peak | mid node 510 to 624 mV above vdda at the four corners |
 | tests/faults/core_binary_lines_reversed.patch (circuit, moves the model's binary cell currents) | cell_weight | 7.0 LSB at every corner |
 | tests/faults/switches_on_enable.patch (circuit) | wake_led_charge | 1.47 to 1.86 pC |
-| tests/faults/steer_rise_undelayed.patch (circuit) | steer_glitch | FIG_STEER |
+| tests/faults/steer_rise_undelayed.patch (circuit) | steer_glitch | 0.65 to 1.31 V |
 | tests/faults/range_steer_swapped.patch (circuit, the range's steering switches swapped) | full_scale_half | 50.78 to 51.11 uA with half_a high |
 | tests/faults/ctrl_decode_off_by_one.patch (logic) | logic_bench | 5551 checks failed |
 | tests/faults/ctrl_range_at_once.patch (logic, a range change applied at once while awake) | logic_bench | 4638 checks failed |
 
-![Transfer curve, DNL and INL at tt, mismatch sample 5, extracted array](doc/linearity_tt.png)
+![Transfer curve, DNL and INL at tt, mismatch sample 6, extracted array](doc/linearity_tt.png)
 
 Every bench but linearity was also run once at eleven crossed corners of process, supply, temperature,
 passives and a logic supply apart from vdda, in both ranges, outside CI (doc/crossed_corners.rst, 2026-12-21).
@@ -264,39 +264,42 @@ with PDK_ROOT pointing nowhere `make sim BENCHES=op` stopped with exit status 2.
 
 | Bench | What it does | Run time at tt |
 |---|---|---|
-| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake, then a load while awake in the same range (at once) and one in the half range (held), a wake into the half range with its 18-cycle kick, and a held load back to the full range; prints errors | 178 to 188 s |
-| linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py); ten samples a corner in the full range, two in the half range | 35 to 87 s a sample |
-| fullscale | code 255 into the load, in both ranges | 5 to 6 s |
-| rout | code 255, LED node forced to 0.2 and 1.0 V, in both ranges | 5 to 6 s |
-| wake | code 255 loaded in power-down, 50 us of power-down with the clock stopped, pd released; prints t_wake_us, the error 100 ns after the kick and when ready rises, and the 1 uA node's step and time constant (benches/wake_post.py); then after 15 us awake 1 us of power-down with the clock running and a second wake, judged alike; runs in both ranges | 116 to 120 s |
-| wake_led | from a settled power-down, a wake at code 255 into the LED node held at its working voltage by a second 51 uA source; prints the charge pulled from the node and its dip | 26 to 30 s |
-| powerdown | pd raised at code 255; time until out is under 0.1 LSB, charge into out, peak of two unit mid nodes, and vdda current 20 to 25 us after pd | 71 to 81 s |
-| supply | vdda current at code 255 | 5 s |
-| settle | 0 to 255 step through the register, settling to 0.5 LSB, and vbp's excursion | 71 to 73 s |
-| biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 11 to 19 s |
-| sequencing | vdda up with vddd at 0 V, pd high and then low; vddd ramping 10 us after vdda with pd high; a wake; vddd switched off while awake; vdda switched off and on with pd high, then a wake; prints vdda's current in each case | 210 to 220 s |
-| powerup | vddd ramping with pd high, en_a and kick from the kit's reset flop at transistor level, every code line high; peak output and vdda current | 22 to 24 s |
-| skew | en_a and kick falling 1 ns apart in both orders at a pd during the kick; peak of the steering line | FIG_SKEW_T |
-| skew_wake | en_a and kick rising 1 ns apart in both orders at a wake; peak of the steering line, and its level after the kick | FIG_SKEWW_T |
-| op | operating point from scratch at codes 255 and 0, awake and in power-down, each after a reset; counts the cases that needed gmin stepping, source stepping or a transient operating point (benches/op_post.py); runs in both ranges | 11 to 12 s |
-| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; the half range's cell currents are taken again with half_a high and compared with the model's one-hot currents; prints inl_diff_lsb and half_onehot_diff_na (benches/model.py) | 81 to 121 s a sample |
-| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner and in both ranges; prints each cell's error against its weight | 7 to 19 s |
+| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake, then a load while awake in the same range (at once) and one in the half range (held), a wake into the half range with its 18-cycle kick, and a held load back to the full range; prints errors | 237 to 255 s |
+| linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py); ten samples a corner in the full range, two in the half range | 45 to 93 s a sample (half range 44 to 62 s) |
+| fullscale | code 255 into the load, in both ranges | 4 to 7 s |
+| rout | code 255, LED node forced to 0.2 and 1.0 V, in both ranges | 5 to 11 s |
+| wake | code 255 loaded in power-down, 50 us of power-down with the clock stopped, pd released; prints t_wake_us, the error 100 ns after the kick and when ready rises, and the 1 uA node's step and time constant (benches/wake_post.py); then after 15 us awake 1 us of power-down with the clock running and a second wake, judged alike; runs in both ranges | 128 to 153 s |
+| wake_led | from a settled power-down, a wake at code 255 into the LED node held at its working voltage by a second 51 uA source; prints the charge pulled from the node and its dip | 29 to 30 s |
+| powerdown | pd raised at code 255; time until out is under 0.1 LSB, charge into out, peak of two unit mid nodes, and vdda current 20 to 25 us after pd | 73 to 96 s |
+| supply | vdda current at code 255 | 7 s |
+| settle | 0 to 255 step through the register, settling to 0.5 LSB, and vbp's excursion | 72 to 88 s |
+| biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 11 to 16 s |
+| sequencing | vdda up with vddd at 0 V, pd high and then low; vddd ramping 10 us after vdda with pd high; a wake; vddd switched off while awake; vdda switched off and on with pd high, then a wake; prints vdda's current in each case | 222 to 233 s |
+| powerup | vddd ramping with pd high, en_a and kick from the kit's reset flop at transistor level, every code line high; peak output and vdda current | 23 to 30 s |
+| skew | en_a and kick falling 1 ns apart in both orders at a pd during the kick; peak of the steering line | 57 to 220 s |
+| skew_wake | en_a and kick rising 1 ns apart in both orders at a wake; peak of the steering line, and its level after the kick | 52 to 151 s |
+| op | operating point from scratch at codes 255 and 0, awake and in power-down, each after a reset; counts the cases that needed gmin stepping, source stepping or a transient operating point (benches/op_post.py); runs in both ranges | 11 to 16 s |
+| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; the half range's cell currents are taken again with half_a high and compared with the model's one-hot currents; prints inl_diff_lsb and half_onehot_diff_na (benches/model.py) | 63 to 127 s a sample |
+| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner and in both ranges; prints each cell's error against its weight | 12 to 35 s |
 | logic | Icarus: self-checking testbench of mendac_ctrl against a reference model of the sequence table, and the reset test (benches/logic.py) | 1 s |
-| flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 146 s |
-| array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 5 to 6 s |
+| flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 153 s |
+| array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 6 to 8 s |
 
-The run times are those of each run folder of the CI run of commit 22c369a, from the first to the last file
-written in it, with up to eight runs side by side, over every corner and sample. In signoff's HSPICE
+The run times are those of each run folder of the CI run of commit 322fac7, from the first to the last file
+written in it, with up to eight runs side by side, over every corner, sample and range. In signoff's HSPICE
 compatibility a .dc sweep solves every code from scratch, which plain Newton can't do on these netlists, so the
 linearity deck and the model bench clear that mode once the netlist is read and step each code from the one
 before (doc/notes/sweep_convergence.rst). A linearity sample took 140 to 470 s before.
 
-The last CI run, `.ci/run` on a clean clone of commit 7242d27 with an empty HOME and a copy of shared/ beside
-it, passed in 22 min 20 s on 8 cores and 133 CPU-minutes (`/usr/bin/time`: 7799 s user, 190 s sys), of which
-`make check` took 1338 s. It gave SIGNOFF PASS for signoff/array.toml and for signoff/mendac.toml (30 of 30 rows
-and 5 of 5 faults) and an empty `signoff/pending`. The run of commit 22c369a, whose figures this README quotes,
-took 18 min 58 s and 113 CPU-minutes with the same verdicts, and the CI runs before it took 21 min 31 s (commit
-e5e0242) and 27 min 16 s (commit c62ec52).
+The last CI run, `.ci/run` on a clean clone of commit 322fac7 with an empty HOME and a copy of shared/ beside
+it, passed in 24 min 57 s on 8 cores and 154 CPU-minutes (`/usr/bin/time`: 9056 s user, 190 s sys), of which
+`make check` took 1493 s, the spec phase 1082 s and the fault phase 323 s. It gave SIGNOFF PASS for
+signoff/array.toml and for signoff/mendac.toml (42 of 42 rows and 7 of 7 faults) and an empty
+`signoff/pending`. The run before it, of commit 3784754 with the skew bench in one deck and a second wake at
+the end of the function bench, gave the same verdicts but took 30 min 34 s and 177 CPU-minutes: its fault phase
+ran the planted steering fault through four skew runs of about 125 s one after another (500 s), so the skew
+bench was split at its pd and wake edges and the function bench's last wake was dropped. The CI runs before the
+half range took 18 min 58 s (113 CPU-minutes, commit 22c369a) to 27 min 16 s (commit c62ec52).
 
 ## Design notes
 

@@ -69,7 +69,7 @@ Magic (capacitance only), with the bias, switches, dump clamp and LED load as sc
 estimated wire loads, and the logic in d_cosim. The array is the only drawn block. "Model" means the Verilog-A
 model or its Python equations. The runs are:
 
-- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit 3784754, 2026-12-21, verdict
+- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit 322fac7, 2026-12-21, verdict
   SIGNOFF PASS.
 - A: `signoff run signoff/array.toml` in the same CI run, verdict SIGNOFF PASS.
 - P: `make spread SPREAD_JOBS=2` on 2026-12-21 (doc/spread.rst): eight transistor samples of the model bench at
@@ -100,7 +100,7 @@ model or its Python equations. The runs are:
 | Charge pulled from the LED node | code 255, from a settled power-down, node held at 0.81 to 0.85 V by a second 51 uA source | 0.012 | 0.022 | 0.036 | pC | extracted | S |
 | Dip of the LED node | as above | 5.0 | 10.5 | 19.1 | mV | extracted | S |
 | Charge pulled from the LED node | code 255, node held at 0.95 to 0.97 V by a second 102 uA source, ss_cold and ff_hot | 0.128 | | 0.130 | pC | extracted | D |
-| Steering line, peak | en_a and kick 1 ns apart in either order, at a wake and at pd during the kick | 0.9 | 1.0 | 1.6 | mV | extracted | S |
+| Steering line, peak | en_a and kick 1 ns apart in either order, at a wake and at pd during the kick | 0.9 | 1.1 | 1.6 | mV | extracted | S |
 | Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 0 | of 4 | extracted | S |
 | Full-scale step settling to +-0.5 LSB | code 0 to 255 | 104.4 | 105.2 | 127.4 | ns | extracted | S |
 | Supply current of vdda | code 255 | | 64.5 | | uA | extracted | S |
@@ -185,9 +185,10 @@ at the 51 uA level loses 0.084 to 0.099 pC (see What is not verified).
 
 The plot comes from the wake bench of run S at tt, rerun with its waveforms written (`make plots`), and shows
 the first wake. The output steps up when the kick ends, about 1.1 us after pd falls, as the switches turn from
-dump to out. The spike there, 1.29 mA at its peak and 0.65 pC above the final current, is the cell lines' charge
-at the dump clamp's level flowing into an LED node that a driver which is off leaves near ground, and it
-brings that node toward its working level.
+dump to out. The spike there, about 1.3 mA at its peak in the plot (1.29 mA and 0.65 pC above the final current
+in the same plot of the run before the half range, commit 22c369a), is the cell lines' charge at the dump
+clamp's level flowing into an LED node that a driver which is off leaves near ground, and it brings that node
+toward its working level.
 
 ## Full-scale ranges
 
@@ -231,9 +232,9 @@ comes up later gets no kick. After vdda comes up with pd held high, a wake meets
 
 ## Transfer curve
 
-![Transfer curve, DNL and INL at tt, mismatch sample 5, extracted array](linearity_tt.png)
+![Transfer curve, DNL and INL at tt, mismatch sample 6, extracted array](linearity_tt.png)
 
-The plot shows mismatch sample 5 at tt, the sample with the largest INL at tt in run S (linearity bench,
+The plot shows mismatch sample 6 at tt, the sample with the largest INL at tt in run S (linearity bench,
 `make plots`).
 
 ## Model
