@@ -258,9 +258,10 @@ from the last sign-off run) and `make test`.
 While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one bench at one corner.
 
 `make sim` runs each bench of the table but model, cells, logic and flow once at tt, with no mismatch samples,
-and stops with an error when a bench gives no value. On a fresh clone of commit 22c369a, the README's first
-command installed the packages, built everything and printed every figure in 13 min 25 s on 2026-12-21, and
-with PDK_ROOT pointing nowhere `make sim BENCHES=op` stopped with exit status 2.
+and stops with an error when a bench gives no value. Benches with half-range rows run in both ranges. On a fresh
+clone of commit 53b03b2 with an empty HOME, the README's first command installed the packages, built everything
+and printed every figure in 18 min 41 s on 2026-12-21, with all 26 rows that it prints met, and with PDK_ROOT
+pointing nowhere `make sim BENCHES=op` stopped with exit status 2 (on the CI clone of commit 322fac7).
 
 | Bench | What it does | Run time at tt |
 |---|---|---|
