@@ -225,7 +225,7 @@ powerdown bench).
 
 The analog core is biased only while en_a, a line from the logic on vddd, is high. A keeper on the vdda side holds
 en_a low whenever the logic does not drive it high, so with vddd at 0 V, or while vddd ramps with pd high, the core
-stays powered down and vdda draws 16.1 nA at most (run S, sequencing and powerup benches). Hold pd high until both vdda
+stays powered down: vdda draws 16.1 nA at most once settled and 28 nA at its peak while vddd ramps (run S, sequencing and powerup benches). Hold pd high until both vdda
 and vddd are in range. With vddd up first and pd low the logic reaches READY before vdda is up, and a vdda that
 comes up later gets no kick. After vdda comes up with pd held high, a wake meets the wake figures above
 (doc/notes/logic_supply_absent.rst).
