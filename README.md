@@ -292,7 +292,7 @@ compatibility a .dc sweep solves every code from scratch, which plain Newton can
 linearity deck and the model bench clear that mode once the netlist is read and step each code from the one
 before (doc/notes/sweep_convergence.rst). A linearity sample took 140 to 470 s before.
 
-The last CI run, `.ci/run` on a clean clone of commit 322fac7 with an empty HOME and a copy of shared/ beside
+The CI run whose figures this README quotes, `.ci/run` on a clean clone of commit 322fac7 with an empty HOME and a copy of shared/ beside
 it, passed in 24 min 57 s on 8 cores and 154 CPU-minutes (`/usr/bin/time`: 9056 s user, 190 s sys), of which
 `make check` took 1493 s, the spec phase 1082 s and the fault phase 323 s. It gave SIGNOFF PASS for
 signoff/array.toml and for signoff/mendac.toml (42 of 42 rows and 7 of 7 faults) and an empty
