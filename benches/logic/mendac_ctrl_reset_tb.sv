@@ -126,6 +126,15 @@ module mendac_ctrl_reset_tb;
         end
     endtask
 
+    // Release the reset and check the outputs until end_time
+    task automatic release_until(time end_time);
+        #1 rst_n = '1;
+        $display("%0t: rst_n released", $realtime);
+        while ($time < end_time) begin
+            #(PERIOD / 4) check(1'b0);
+        end
+    endtask
+
     initial begin
         $timeformat(-9, 0, " ns", 0);
         for (int k = 0; k < SCENARIOS; k++) begin
@@ -154,11 +163,7 @@ module mendac_ctrl_reset_tb;
         #(RELEASE - $time - 1) check(1'b1);
 
         // Release the reset, then check the outputs stay known and the lines at their reset values
-        #1 rst_n = '1;
-        $display("%0t: rst_n released", $realtime);
-        while ($time < END) begin
-            #(PERIOD / 4) check(1'b0);
-        end
+        release_until(END);
 
         // Load a range change
         // The awake scenario holds it, and the powered-down one takes it at once, so the outputs are not
@@ -179,11 +184,7 @@ module mendac_ctrl_reset_tb;
         #1 check(1'b1);
         #(PERIOD / 2) check(1'b1);
         #(RERELEASE - $time - 1) check(1'b1);
-        #1 rst_n = '1;
-        $display("%0t: rst_n released", $realtime);
-        while ($time < HELD_END) begin
-            #(PERIOD / 4) check(1'b0);
-        end
+        release_until(HELD_END);
 
         for (int k = 0; k < SCENARIOS; k++) begin
             unknown_outputs += $countones(unknown_bits[k]);
