@@ -297,7 +297,9 @@ it, passed in 24 min 57 s on 8 cores and 154 CPU-minutes (`/usr/bin/time`: 9056 
 `make check` took 1493 s, the spec phase 1082 s and the fault phase 323 s. It gave SIGNOFF PASS for
 signoff/array.toml and for signoff/mendac.toml (42 of 42 rows and 7 of 7 faults) and an empty
 `signoff/pending`. A run on a clean clone of commit 59786f7, in which only docs, plots and the plot sample had
-changed, passed with the same verdicts in 25 min 34 s and 162 CPU-minutes (`make check` 1530 s). The run before
+changed, passed with the same verdicts in 25 min 34 s and 162 CPU-minutes (`make check` 1530 s), and one of
+commit 9b17998, after a change to the reset testbench alone, in 28 min 4 s and 169 CPU-minutes (`make check`
+1682 s, fault phase 428 s), so the wall time varies by a few minutes from run to run. The run before
 these, of commit 3784754 with the skew bench in one deck and a second wake at
 the end of the function bench, gave the same verdicts but took 30 min 34 s and 177 CPU-minutes: its fault phase
 ran the planted steering fault through four skew runs of about 125 s one after another (500 s), so the skew
