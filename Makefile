@@ -56,18 +56,32 @@ $(MODEL_OSDI): model/mendac.va
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 
-# Draw the unit-source array from its placement table, then check the drawn placement
-ARRAY_GDS := $(BUILD)/gds/mendac_array.gds
+# Draw every analog leaf block, then check the array's drawn placement
+GDS_DIR      := $(BUILD)/gds
+ARRAY_GDS    := $(GDS_DIR)/mendac_array.gds
+BIAS_GDS     := $(GDS_DIR)/mendac_bias.gds
+SWITCH_GDS   := $(foreach weight,16 8 4 2 1,$(GDS_DIR)/mendac_switch$(weight).gds)
+DUMP_GDS     := $(GDS_DIR)/mendac_dump.gds
 
-layout: $(ARRAY_GDS)
-	$(PYTHON) tools/check_placement.py $(ARRAY_GDS)
+layout: $(ARRAY_GDS) $(BIAS_GDS) $(SWITCH_GDS) $(DUMP_GDS)
+	$(PYTHON) layout/check_placement.py $(ARRAY_GDS)
 
-$(ARRAY_GDS): tools/draw_array.py tools/make_array.py layout/mendac_array.placement
-	$(PYTHON) tools/draw_array.py --out $@
+$(ARRAY_GDS): layout/draw_array.py layout/make_array.py layout/mendac_array.placement
+	$(PYTHON) layout/draw_array.py --out $@
+
+$(BIAS_GDS): layout/draw_bias.py layout/bias_mirror.py layout/bias_control.py layout/draw_array.py
+	$(PYTHON) layout/draw_bias.py --out $@
+
+# One run of the script writes all five switch cells
+$(SWITCH_GDS) &: layout/draw_switch.py
+	$(PYTHON) layout/draw_switch.py
+
+$(DUMP_GDS): layout/draw_dump.py
+	$(PYTHON) layout/draw_dump.py
 
 # Regenerate the committed netlist and deck that scripts write
 generated:
-	$(PYTHON) tools/make_array.py
+	$(PYTHON) layout/make_array.py
 	$(PYTHON) tools/function_bench.py
 
 # Run every bench once at typical and print its figures
@@ -110,6 +124,7 @@ plots:
 	$(PYTHON) tools/plot_wake.py $(SIGNOFF_RUN)/spec/wake/tt --spiceinit $(SIGNOFF_RUN)/spice/.spiceinit \
 		--out doc/wake_tt.png --title "Wake at code 255, tt, extracted array"
 	$(PYTHON) tools/plot_array.py $(ARRAY_GDS) --out doc/array_layout.png
+	$(PYTHON) tools/plot_blocks.py --gds $(GDS_DIR) --out doc/blocks_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

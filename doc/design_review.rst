@@ -165,9 +165,9 @@ array. Its rows are kept here.
      - LVS of the dummy ring. A dummy drawn as the unit keeps its floating mid node, while a schematic dummy
        with every terminal on vdda is dropped, so 136 devices are unmatched.
      - medium
-     - The schematic's dummy is the unit with every port on vdda (``tools/make_array.py``), drawn as the
+     - The schematic's dummy is the unit with every port on vdda (``layout/make_array.py``), drawn as the
        unit with its gates and drain tied to the vdda plate.
-     - ``signoff run signoff/array.toml`` (lvs); ``tools/check_placement.py`` checks that every dummy's
+     - ``signoff run signoff/array.toml`` (lvs); ``layout/check_placement.py`` checks that every dummy's
        drain is on vdda.
    * - R17
      - Settling on the extracted array. About 3 fF from the cell lines to vbp uses up the margin of the
@@ -181,7 +181,7 @@ array. Its rows are kept here.
      - Two units of different cells swapped in the drawing. LVS sees identical units and the benches the
        same currents, so nothing fails.
      - low
-     - ``tools/check_placement.py`` traces every drain of the GDS to its port and checks one unit of each
+     - ``layout/check_placement.py`` traces every drain of the GDS to its port and checks one unit of each
        cell in every row and column, the unit counts and the mirrored binary pairs.
      - ``tests/test_placement.py``; ``make layout``; the planted fault ``array_serpentine_rows`` in
        ``signoff/array.toml``.

@@ -1,4 +1,18 @@
 * mendac bias
+
+* matched NMOS unit: the row's source (W/L 1) and its lvt cascode on one strip, mid without a contact
+* The reference diode and the x8 leg are nine of these, each an instance with its own mismatch draw.
+.subckt mendac_bias_nunit vssa g d
+xsrc mid g vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xcas d g mid vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+.ends
+
+* PMOS unit of the vbp stack, the array's unit drawn in the same cell, mid without a contact
+.subckt mendac_bias_punit vdda vbp vbc d
+xsrc mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9 ad=0.125 as=0.29 pd=1.25 ps=2.58
+xcas d vbc mid vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.125 pd=2.58 ps=1.25
+.ends
+
 .subckt mendac_bias vdda vssa iref en_a kick half_a vbp vbc steer
 
 * enable input and its keeper
@@ -64,21 +78,30 @@ xsopb steer steerd2 nso vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 
 
 * reference diode, the 1 uA node
 * W/L 1 puts VGS near 0.62 V at 1 uA, so iref stays within 0.5% of 1.00 uA; 256 um2 for a 0.37% ratio sigma
-* The lvt device on top shares the gate and holds the diode's drain at dref, 0.15 to 0.18 V. The x8 leg carries
-* the same pair, so its drain sits at dref whatever vbp does (0.47 V at ss_cold, 0.77 V at ff_hot).
-xmcr iref iref dref vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xmnr dref iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* The lvt device on top shares the gate and holds the diode's drain at 0.15 to 0.18 V. Each unit of the x8 leg
+* carries the same pair, so its source's drain sits there too whatever vbp does (0.47 V at ss_cold, 0.77 V at
+* ff_hot).
+xmr vssa iref iref mendac_bias_nunit
 
 * x8 leg into the vbp stack, two halves of four units, opened at their drains in power-down
 * In the half range the second half is steered to vdda, not opened, so both halves leave triode at every wake and
-* give the 1 uA node the charge that its dummies cancel. The lvt cascodes hold both halves' drains at dref, so the
+* give the 1 uA node the charge that its dummies cancel. The lvt cascodes hold both halves' sources still, so the
 * few mV across the second half's extra switch never reach the mirror. Every switch here is 2 um: the first half's
 * at 1 um, with the pair's on-resistance, sent plain Newton from scratch to gmin stepping at ss_cold.
-xmn8a n8a iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=4 mult=4
-xmc8a n8ca iref n8a vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=4 mult=4
+* The row, from one end: dummy, a b b a, reference, a b b a, dummy. Both halves and the reference share the
+* centroid, and a half sits at offsets 1 and 4, the other at 2 and 3, so a quadratic gradient parts them least.
+* The end dummies are the unit with every node on vssa but its mid, which the drawing leaves floating too.
+xmd1 vssa vssa vssa mendac_bias_nunit
+xma1 vssa iref n8ca mendac_bias_nunit
+xma2 vssa iref n8ca mendac_bias_nunit
+xma3 vssa iref n8ca mendac_bias_nunit
+xma4 vssa iref n8ca mendac_bias_nunit
 xsw8a vbp en_i n8ca vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn8b n8b iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=4 mult=4
-xmc8b n8cb iref n8b vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 m=4 mult=4
+xmb1 vssa iref n8cb mendac_bias_nunit
+xmb2 vssa iref n8cb mendac_bias_nunit
+xmb3 vssa iref n8cb mendac_bias_nunit
+xmb4 vssa iref n8cb mendac_bias_nunit
+xmd2 vssa vssa vssa mendac_bias_nunit
 xsw8b n8s en_i n8cb vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh8f vbp halfg n8s vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh8h vdda half_i n8s vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,9 +116,79 @@ xdmx pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32
 xdmy pd_i iref pd_i vssa sky130_fd_pr__nfet_01v8 w=11.5 l=16 ad=3.34 as=3.34 pd=23.58 ps=23.58
 xdmc vbcgb iref vbcgb vssa sky130_fd_pr__nfet_01v8 w=3.5 l=16 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
-* vbp stack, 40 units and their cascodes
-xmpa na vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
-xmpb vbp vbc na vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+* vbp stack, 40 units and their cascodes, 5 rows of 8 inside a ring of 30 dummies
+* Each unit is an instance with its own mid node and mismatch draw, as in the array, because LVS merges only
+* parallel devices. A dummy is the unit with every node on vdda but its mid, as the array's ring is.
+xs1 vdda vbp vbc vbp mendac_bias_punit
+xs2 vdda vbp vbc vbp mendac_bias_punit
+xs3 vdda vbp vbc vbp mendac_bias_punit
+xs4 vdda vbp vbc vbp mendac_bias_punit
+xs5 vdda vbp vbc vbp mendac_bias_punit
+xs6 vdda vbp vbc vbp mendac_bias_punit
+xs7 vdda vbp vbc vbp mendac_bias_punit
+xs8 vdda vbp vbc vbp mendac_bias_punit
+xs9 vdda vbp vbc vbp mendac_bias_punit
+xs10 vdda vbp vbc vbp mendac_bias_punit
+xs11 vdda vbp vbc vbp mendac_bias_punit
+xs12 vdda vbp vbc vbp mendac_bias_punit
+xs13 vdda vbp vbc vbp mendac_bias_punit
+xs14 vdda vbp vbc vbp mendac_bias_punit
+xs15 vdda vbp vbc vbp mendac_bias_punit
+xs16 vdda vbp vbc vbp mendac_bias_punit
+xs17 vdda vbp vbc vbp mendac_bias_punit
+xs18 vdda vbp vbc vbp mendac_bias_punit
+xs19 vdda vbp vbc vbp mendac_bias_punit
+xs20 vdda vbp vbc vbp mendac_bias_punit
+xs21 vdda vbp vbc vbp mendac_bias_punit
+xs22 vdda vbp vbc vbp mendac_bias_punit
+xs23 vdda vbp vbc vbp mendac_bias_punit
+xs24 vdda vbp vbc vbp mendac_bias_punit
+xs25 vdda vbp vbc vbp mendac_bias_punit
+xs26 vdda vbp vbc vbp mendac_bias_punit
+xs27 vdda vbp vbc vbp mendac_bias_punit
+xs28 vdda vbp vbc vbp mendac_bias_punit
+xs29 vdda vbp vbc vbp mendac_bias_punit
+xs30 vdda vbp vbc vbp mendac_bias_punit
+xs31 vdda vbp vbc vbp mendac_bias_punit
+xs32 vdda vbp vbc vbp mendac_bias_punit
+xs33 vdda vbp vbc vbp mendac_bias_punit
+xs34 vdda vbp vbc vbp mendac_bias_punit
+xs35 vdda vbp vbc vbp mendac_bias_punit
+xs36 vdda vbp vbc vbp mendac_bias_punit
+xs37 vdda vbp vbc vbp mendac_bias_punit
+xs38 vdda vbp vbc vbp mendac_bias_punit
+xs39 vdda vbp vbc vbp mendac_bias_punit
+xs40 vdda vbp vbc vbp mendac_bias_punit
+xsd1 vdda vdda vdda vdda mendac_bias_punit
+xsd2 vdda vdda vdda vdda mendac_bias_punit
+xsd3 vdda vdda vdda vdda mendac_bias_punit
+xsd4 vdda vdda vdda vdda mendac_bias_punit
+xsd5 vdda vdda vdda vdda mendac_bias_punit
+xsd6 vdda vdda vdda vdda mendac_bias_punit
+xsd7 vdda vdda vdda vdda mendac_bias_punit
+xsd8 vdda vdda vdda vdda mendac_bias_punit
+xsd9 vdda vdda vdda vdda mendac_bias_punit
+xsd10 vdda vdda vdda vdda mendac_bias_punit
+xsd11 vdda vdda vdda vdda mendac_bias_punit
+xsd12 vdda vdda vdda vdda mendac_bias_punit
+xsd13 vdda vdda vdda vdda mendac_bias_punit
+xsd14 vdda vdda vdda vdda mendac_bias_punit
+xsd15 vdda vdda vdda vdda mendac_bias_punit
+xsd16 vdda vdda vdda vdda mendac_bias_punit
+xsd17 vdda vdda vdda vdda mendac_bias_punit
+xsd18 vdda vdda vdda vdda mendac_bias_punit
+xsd19 vdda vdda vdda vdda mendac_bias_punit
+xsd20 vdda vdda vdda vdda mendac_bias_punit
+xsd21 vdda vdda vdda vdda mendac_bias_punit
+xsd22 vdda vdda vdda vdda mendac_bias_punit
+xsd23 vdda vdda vdda vdda mendac_bias_punit
+xsd24 vdda vdda vdda vdda mendac_bias_punit
+xsd25 vdda vdda vdda vdda mendac_bias_punit
+xsd26 vdda vdda vdda vdda mendac_bias_punit
+xsd27 vdda vdda vdda vdda mendac_bias_punit
+xsd28 vdda vdda vdda vdda mendac_bias_punit
+xsd29 vdda vdda vdda vdda mendac_bias_punit
+xsd30 vdda vdda vdda vdda mendac_bias_punit
 
 * vbc leg, 4 uA, short so that it adds little charge to the 1 uA node
 xmnc nc iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6

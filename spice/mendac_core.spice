@@ -6,27 +6,27 @@ xarray vdda vssa vbp vbc u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 b3l 
 xdump dump vssa mendac_dump
 
 * unary switches
-xsu1 vdda vssa th1 steer u1 out dump mendac_switch weight=16
-xsu2 vdda vssa th2 steer u2 out dump mendac_switch weight=16
-xsu3 vdda vssa th3 steer u3 out dump mendac_switch weight=16
-xsu4 vdda vssa th4 steer u4 out dump mendac_switch weight=16
-xsu5 vdda vssa th5 steer u5 out dump mendac_switch weight=16
-xsu6 vdda vssa th6 steer u6 out dump mendac_switch weight=16
-xsu7 vdda vssa th7 steer u7 out dump mendac_switch weight=16
-xsu8 vdda vssa th8 steer u8 out dump mendac_switch weight=16
-xsu9 vdda vssa th9 steer u9 out dump mendac_switch weight=16
-xsu10 vdda vssa th10 steer u10 out dump mendac_switch weight=16
-xsu11 vdda vssa th11 steer u11 out dump mendac_switch weight=16
-xsu12 vdda vssa th12 steer u12 out dump mendac_switch weight=16
-xsu13 vdda vssa th13 steer u13 out dump mendac_switch weight=16
-xsu14 vdda vssa th14 steer u14 out dump mendac_switch weight=16
-xsu15 vdda vssa th15 steer u15 out dump mendac_switch weight=16
+xsu1 vdda vssa th1 steer u1 out dump mendac_switch16
+xsu2 vdda vssa th2 steer u2 out dump mendac_switch16
+xsu3 vdda vssa th3 steer u3 out dump mendac_switch16
+xsu4 vdda vssa th4 steer u4 out dump mendac_switch16
+xsu5 vdda vssa th5 steer u5 out dump mendac_switch16
+xsu6 vdda vssa th6 steer u6 out dump mendac_switch16
+xsu7 vdda vssa th7 steer u7 out dump mendac_switch16
+xsu8 vdda vssa th8 steer u8 out dump mendac_switch16
+xsu9 vdda vssa th9 steer u9 out dump mendac_switch16
+xsu10 vdda vssa th10 steer u10 out dump mendac_switch16
+xsu11 vdda vssa th11 steer u11 out dump mendac_switch16
+xsu12 vdda vssa th12 steer u12 out dump mendac_switch16
+xsu13 vdda vssa th13 steer u13 out dump mendac_switch16
+xsu14 vdda vssa th14 steer u14 out dump mendac_switch16
+xsu15 vdda vssa th15 steer u15 out dump mendac_switch16
 
 * binary switches
-xsb3 vdda vssa b3 steer b3l out dump mendac_switch weight=8
-xsb2 vdda vssa b2 steer b2l out dump mendac_switch weight=4
-xsb1 vdda vssa b1 steer b1l out dump mendac_switch weight=2
-xsb0 vdda vssa b0 steer b0l out dump mendac_switch weight=1
+xsb3 vdda vssa b3 steer b3l out dump mendac_switch8
+xsb2 vdda vssa b2 steer b2l out dump mendac_switch4
+xsb1 vdda vssa b1 steer b1l out dump mendac_switch2
+xsb0 vdda vssa b0 steer b0l out dump mendac_switch1
 
 * estimated wire loads outside the drawn array, 0.1 fF/um from the floorplan
 * cell lines: 100 um from the array's trunks to the switches

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DRAW = ROOT / "tools" / "draw_array.py"
-CHECK = ROOT / "tools" / "check_placement.py"
+DRAW = ROOT / "layout" / "draw_array.py"
+CHECK = ROOT / "layout" / "check_placement.py"
 TABLE = ROOT / "layout" / "mendac_array.placement"
 CASES = ROOT / "tests" / "cases" / "placement"
 ENV = {**os.environ, "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}

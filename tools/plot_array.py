@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
 from check_placement import BINARY, MET2, read_top, wired_lines  # noqa: E402
 
 DIFF, POLY, MET1 = (65, 20), (66, 20), (68, 20)

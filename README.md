@@ -40,7 +40,7 @@ runs for more cycles (doc/notes/half_range.rst).
 | Block | File | Contents |
 |---|---|---|
 | mendac_bias | spice/mendac_bias.spice | NMOS diode on iref and x8 leg into the 40-unit cascode diode (vbp), both with lvt cascodes that hold their drains at one voltage, the x8 leg's second half steered to vdda by half_a in the half range, vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps with a delay that releases vbc after vbp, charge-cancelling dummies that follow their legs, MIM on vbp and vbc, the enable's keeper, the kick's gate and the steering line |
-| mendac_array | spice/mendac_array.spice | 255 units and the spare, each a pfet_01v8 source (W 1 um, L 9 um) and cascode of its own, the dummy ring and a substrate ring on vssa. Written by tools/make_array.py and drawn by tools/draw_array.py |
+| mendac_array | spice/mendac_array.spice | 255 units and the spare, each a pfet_01v8 source (W 1 um, L 9 um) and cascode of its own, the dummy ring and a substrate ring on vssa. Written by layout/make_array.py and drawn by layout/draw_array.py |
 | mendac_switch | spice/mendac_switch.spice | lvt steering pair with low-crossing drivers, and a NAND at the input that steers to dump while steer is low; width scales with the cell's weight |
 | mendac_dump | spice/mendac_dump.spice | NMOS diode clamp on the dump node, sized like the LED load |
 | mendac_core | spice/mendac_core.spice | analog top, with the estimated loads of the wires outside the array in one marked group |
@@ -192,7 +192,7 @@ record gives each cause.
 
 ## Layout
 
-The unit-source array is the one block drawn, by tools/draw_array.py with gdstk. tools/make_array.py writes the
+The unit-source array is the one block drawn, by layout/draw_array.py with gdstk. layout/make_array.py writes the
 placement table layout/mendac_array.placement and the array netlist from it, and the drawing script reads the
 same table, so the drawn slot of every unit is the one simulated. The square is an XOR square whose rows and
 columns were reordered in mirrored pairs, so every cell's slots are point-symmetric about the centre and every
@@ -210,9 +210,9 @@ powerdown bench can probe them on the extracted array.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 226.2 x 131.2 um, 0.0297 mm2 | tools/draw_array.py |
-| Worst xy moment of a cell | 0 slot^2; within the binary group b3 7.0, b2 9.0, b1 7.5, b0 and spare 2.8 | tools/make_array.py |
-| vdda drop at 51 uA, fed at one corner | 12.8 uV | tools/draw_array.py, from the kit's sheet resistances |
+| Size | 226.2 x 131.2 um, 0.0297 mm2 | layout/draw_array.py |
+| Worst xy moment of a cell | 0 slot^2; within the binary group b3 7.0, b2 9.0, b1 7.5, b0 and spare 2.8 | layout/make_array.py |
+| vdda drop at 51 uA, fed at one corner | 12.8 uV | layout/draw_array.py, from the kit's sheet resistances |
 | DRC | no violation in Magic's full rules or the kit's KLayout deck | signoff run signoff/array.toml |
 | LVS | 648 devices and 24 ports match in netgen | signoff run signoff/array.toml |
 | Wiring capacitance | 9.91 pF in all; vbp 1.46 pF, vbc 0.82 pF, a unary line 0.38 to 0.46 pF | Magic extraction |
@@ -221,7 +221,7 @@ powerdown bench can probe them on the extracted array.
 
 The full-scale row of signoff/array.toml simulates the extracted array with the schematic bias, switches and
 dump clamp into the LED load, and holds it to the 49.47 to 52.53 uA of the mendac specification. Every bench of
-signoff/mendac.toml simulates the extracted array too, with its wiring capacitance. tools/check_placement.py
+signoff/mendac.toml simulates the extracted array too, with its wiring capacitance. layout/check_placement.py
 traces every drain of the drawn GDS to its port and checks one unit of each cell in every row and column, the
 unit counts and the mirrored binary pairs, because LVS and the benches can't see two units of different cells
 swapped. Two planted faults in tests/faults/ slip the drawing script, and the sign-off shows that LVS and the
