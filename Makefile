@@ -56,7 +56,7 @@ $(MODEL_OSDI): model/mendac.va
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 
-# Draw every analog leaf block, then check the array's drawn placement
+# Draw every analog leaf block, then check the drawn placement of the array and of the bias block's row
 GDS_DIR      := $(BUILD)/gds
 ARRAY_GDS    := $(GDS_DIR)/mendac_array.gds
 BIAS_GDS     := $(GDS_DIR)/mendac_bias.gds
@@ -65,6 +65,7 @@ DUMP_GDS     := $(GDS_DIR)/mendac_dump.gds
 
 layout: $(ARRAY_GDS) $(BIAS_GDS) $(SWITCH_GDS) $(DUMP_GDS)
 	$(PYTHON) layout/check_placement.py $(ARRAY_GDS)
+	$(PYTHON) layout/check_bias_row.py $(BIAS_GDS)
 
 $(ARRAY_GDS): layout/draw_array.py layout/make_array.py layout/mendac_array.placement
 	$(PYTHON) layout/draw_array.py --out $@

@@ -6,14 +6,11 @@ import sys
 
 import gdstk
 
-# Kit layers (layer, datatype)
-NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
-NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
-POLY, LICON, LI1, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-VIA3, MET4, CAPM = (70, 44), (71, 20), (89, 44)
-MET2_LABEL = (69, 5)
-GRID = 0.005
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (  # noqa: E402
+    CAPM, DIFF, LI1, LICON, MCON, MET1, MET2, MET2_LABEL, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2,
+    VIA3, box, snap)
+
 
 # Device strip, um: contact column, gate gap, diffusion end to the first column's centre
 CONTACT = 0.17
@@ -42,9 +39,12 @@ RING_CONTACT_PITCH = 0.50
 ROW_TO_RAIL = 0.5
 ROW_TO_CHANNEL = 0.80
 
-# vbp kick diode: ten fingers of 19.58 um at L = 8, 195.8 um in all
-KICK_DIODE = dict(width=19.58, length=8.0, fingers=10)
+# vbp kick diode: 220 fingers of 0.89 um at L = 8, as the schematic's copies, in 22 strips of ten with an n-tap
+# strip across the middle. Wider fingers lose less width at their edges than the units do, which set the kick's
+# current 20% high in the extracted block.
+KICK_DIODE = dict(width=0.89, length=8.0, fingers=10, strips=22, pitch=2.2)
 KICK_DIODE_X = 3.0
+KICK_TAP = 1.6
 
 # Pins on the bottom edge shared with the mirror half, um
 SHARED_PINS = {"vssa": 5, "vdda": 8, "en_i": 14, "pd_i": 17, "vbcg": 20, "vbcgb": 23, "halfg": 26,
@@ -127,27 +127,27 @@ DEVICES = [
     ("xtkcn", "n", 1.0, 0.15, 1, "kc", "kick_i", "vbc", 24, False),
     ("xclkc", "p", 0.42, 2.0, 1, "kc", "kick_i", "vdda", 24, False),
 
-    # kick sinks and their switches under the vbc kick diode
+    # kick sinks, W = 1 fingers as xmnkd's, and their switches
     ("xmpkc", "p", 2.0, 3.0, 5, "kc", "kc", "vdda", 25, False),
-    ("xtkpp", "p", 2.0, 0.15, 1, "kd", "kickb", "vbp", 25, False),
-    ("xtkcp", "p", 1.0, 0.15, 1, "kc", "kickb", "vbc", 25, False),
-    ("xmnkc", "n", 4.0, 0.5, 5, "nkc", "nks", "vssa", 25, False),
-    ("xswkc", "n", 1.0, 0.15, 1, "vbc", "kick_i", "nkc", 25, False),
-    ("xmnks", "n", 3.6, 0.5, 5, "nkv", "nks", "vssa", 25, False),
-    ("xswkv", "n", 2.0, 0.15, 1, "vbp", "kick_i", "nkv", 25, False),
-    ("xswkf", "n", 2.0, 0.15, 1, "nkfs", "kick_i", "nkf", 25, False),
-    ("xshkf", "n", 2.0, 0.15, 1, "vbp", "halfg", "nkfs", 25, False),
-    ("xmnkf", "n", 3.8, 0.5, 5, "nkf", "nks", "vssa", 25, False),
+    ("xmnkc", "n", 1.0, 0.5, 20, "nkc", "nks", "vssa", 25, False),
+    ("xswkc", "n", 1.0, 0.15, 1, "vbc", "kick_i", "nkc", 26, False),
+    ("xtkpp", "p", 2.0, 0.15, 1, "kd", "kickb", "vbp", 27, False),
+    ("xshkf", "n", 2.0, 0.15, 1, "vbp", "halfg", "nkfs", 27, False),
+    ("xtkcp", "p", 1.0, 0.15, 1, "kc", "kickb", "vbc", 28, False),
+    ("xmnks", "n", 1.0, 0.5, 18, "nkv", "nks", "vssa", 29, False),
+    ("xswkv", "n", 2.0, 0.15, 1, "vbp", "kick_i", "nkv", 30, False),
+    ("xmnkf", "n", 1.0, 0.5, 19, "nkf", "nks", "vssa", 31, False),
+    ("xswkf", "n", 2.0, 0.15, 1, "nkfs", "kick_i", "nkf", 32, False),
 
     # power-down clamps and the vbc diode
-    ("xclbc", "p", 1.0, 0.15, 1, "vbc", "vbcg", "vdda", 26, False),
-    ("xclbp", "p", 1.0, 0.15, 1, "vbp", "en_i", "vdda", 27, False),
-    ("xmpc", "p", 2.0, 3.0, 1, "vbc", "vbc", "vdda", 28, False),
+    ("xclbc", "p", 1.0, 0.15, 1, "vbc", "vbcg", "vdda", 33, False),
+    ("xclbp", "p", 1.0, 0.15, 1, "vbp", "en_i", "vdda", 34, False),
+    ("xmpc", "p", 2.0, 3.0, 1, "vbc", "vbc", "vdda", 35, False),
 ]
 
 # Tracks from the NMOS row up; nets in one entry share a track and must not overlap
 TRACKS = [
-    ("nkk", "nhg", "nsg", "nst1", "nkv", "nkfs", "nkc"), ("nst2", "nkf"),
+    ("nkk", "nhg", "nsg", "nst1", "nkv", "nkc"), ("nst2", "nkf"), ("nkfs",),
     ("en_i",), ("pd_i",), ("vbcg",), ("vbcgb",), ("halfg",), ("half_i", "ndm"), ("nkp",), ("vbp",), ("vbc",),
     ("ndl",), ("en_a",), ("kick",), ("half_a",), ("kickb",), ("kick_i",), ("kickg", "steerd1", "nso", "ndlb"),
     ("steerb", "nks"), ("steerd2", "kd"), ("steer",), ("vssa", "kc"),
@@ -165,17 +165,6 @@ VIA3_PITCH = 0.50
 VBP_LANDING = 20.0
 VBC_LANDING = 30.0
 NDL_ISLAND_X = 30.5
-
-
-def snap(value):
-    """The kit's 5 nm grid."""
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=layer[0], datatype=layer[1]))
 
 
 def square(cell, layer, x, y, size):
@@ -324,7 +313,8 @@ class Frame:
         self.pmos_edge = channel + TRACK_PITCH * (len(TRACKS) - 1) + ROW_TO_CHANNEL
         self.rail_low = self.pmos_edge + pmos_height + ROW_TO_RAIL
         self.rail_high = self.rail_low + 0.5
-        self.diode_top = self.rail_high + ROW_TO_RAIL + KICK_DIODE["width"]
+        stack = (KICK_DIODE["strips"] - 1) * KICK_DIODE["pitch"] + KICK_TAP + KICK_DIODE["width"]
+        self.diode_top = self.rail_high + ROW_TO_RAIL + stack
         self.bus = (self.diode_top + 0.60, self.diode_top + 1.10)
         self.strip = (self.bus[1] + 0.40, self.bus[1] + 0.90)
         self.top_edge = self.strip[1] + 0.30 + 0.50 + RING_WIDTH + IMPLANT
@@ -363,23 +353,43 @@ def draw_rows(cell, frame):
     return terminals, right
 
 
-def draw_kick_diode(cell, frame):
-    """xmpka above the PMOS rail, its bar and drains on the kd bus; returns its right end."""
-    found, right = mos(cell, "p", KICK_DIODE["width"], KICK_DIODE["length"], KICK_DIODE["fingers"],
-                       ("vdda", "kd"), "kd", KICK_DIODE_X, frame.diode_top, 1, frame.rail_low + 0.3)
-    for net, x, y in found:
-        box(cell, MET1, x - 0.13, y, x + 0.13, frame.bus[1])
+def kick_strip_edges(frame):
+    """Top edge of each strip of the kick diode, from the top down, with the n-tap gap after the first half."""
+    half = KICK_DIODE["strips"] // 2
+    return [frame.diode_top - k * KICK_DIODE["pitch"] - (KICK_TAP if k >= half else 0)
+            for k in range(KICK_DIODE["strips"])]
 
-    # Contact the bar over every gate as well, so the gate is not fed along 80 um of poly
+
+def draw_kick_diode(cell, frame):
+    """xmpka above the PMOS rail, its bars and drains on the kd bus; returns its right end."""
     pitch = CONTACT + 2 * GATE_GAP + KICK_DIODE["length"]
-    y = frame.diode_top + PAD_Y
-    for k in range(KICK_DIODE["fingers"]):
-        x = KICK_DIODE_X + END + CONTACT / 2 + GATE_GAP + k * pitch + KICK_DIODE["length"] / 2
-        square(cell, LICON, x, y, CONTACT)
-        square(cell, NPC, x, y, CONTACT + 0.20)
-        box(cell, LI1, x - 0.175, y - 0.085, x + 0.175, y + 0.085)
-        square(cell, MCON, x, y, CONTACT)
-        box(cell, MET1, x - 0.145, y - 0.13, x + 0.145, frame.bus[1])
+    for edge in kick_strip_edges(frame):
+        found, right = mos(cell, "p", KICK_DIODE["width"], KICK_DIODE["length"], KICK_DIODE["fingers"],
+                           ("vdda", "kd"), "kd", KICK_DIODE_X, edge, 1, frame.rail_low + 0.3)
+        for net, x, y in found:
+            box(cell, MET1, x - 0.13, y, x + 0.13, frame.bus[1])
+
+        # Contact the bar over every gate as well, so the gate is not fed along 80 um of poly
+        y = edge + PAD_Y
+        for k in range(KICK_DIODE["fingers"]):
+            x = KICK_DIODE_X + END + CONTACT / 2 + GATE_GAP + k * pitch + KICK_DIODE["length"] / 2
+            square(cell, LICON, x, y, CONTACT)
+            square(cell, NPC, x, y, CONTACT + 0.20)
+            box(cell, LI1, x - 0.175, y - 0.085, x + 0.175, y + 0.085)
+            square(cell, MCON, x, y, CONTACT)
+            box(cell, MET1, x - 0.145, y - 0.13, x + 0.145, frame.bus[1])
+
+    # Tie the well across the middle with an n-tap under the columns, contacted up only on the vdda columns
+    half = KICK_DIODE["strips"] // 2
+    low = kick_strip_edges(frame)[half] + BAR[1] + 0.45
+    high = low + KICK_TAP - 0.9
+    box(cell, TAP, KICK_DIODE_X, low, right, high)
+    box(cell, NSDM, KICK_DIODE_X - IMPLANT, low - IMPLANT, right + IMPLANT, high + IMPLANT)
+    box(cell, LI1, KICK_DIODE_X, low, right, high)
+    for k in range(0, KICK_DIODE["fingers"] + 1, 2):
+        x = KICK_DIODE_X + END + k * pitch
+        square(cell, LICON, x, (low + high) / 2, CONTACT)
+        square(cell, MCON, x, (low + high) / 2, CONTACT)
     return right
 
 

@@ -8,13 +8,10 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw_array import (  # noqa: E402
-    DIFF, LI1, LICON, MCON, MET1, MET2, NOTCH, NPC, NSDM, POLY, PSDM, TAP, VIA1,
-    DRAIN_MCON_Y, PITCH_X, PITCH_Y, STUB_X, TRACK_FIRST, TRACK_PITCH, TRACK_WIDTH,
-    VBC_BUS_X, VBC_LINE_Y, VBC_PAD, VBP_BUS_X, VBP_LINE_Y, VBP_PAD,
-    box, square, unit_cell, via1)
-
-LVTN = (125, 44)
-MET2_LABEL = (69, 5)
+    DRAIN_MCON_Y, NOTCH, PITCH_X, PITCH_Y, STUB_X, TRACK_FIRST, TRACK_PITCH, TRACK_WIDTH,
+    VBC_BUS_X, VBC_LINE_Y, VBC_PAD, VBP_BUS_X, VBP_LINE_Y, VBP_PAD, unit_cell, via1)
+from kit import (  # noqa: E402
+    DIFF, LI1, LICON, LVTN, MCON, MET1, MET2, MET2_LABEL, NPC, NSDM, POLY, PSDM, TAP, VIA1, box, square)
 
 # Matched row, left to right. Both halves and the reference share the centroid, and half a sits at offsets 1 and 4
 # from the reference while half b sits at 2 and 3, so a quadratic gradient splits the two halves least.

@@ -12,15 +12,10 @@ import scipy.sparse
 import scipy.sparse.linalg
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (  # noqa: E402
+    DIFF, DIFF_LABEL, LI1, LICON, MCON, MET1, MET1_LABEL, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2,
+    box, square)
 from make_array import LINES, PLACEMENT, SIZE, read_placement  # noqa: E402
-
-# Kit layers (layer, datatype)
-NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
-NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
-POLY, LICON, LI1, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-MET1_LABEL = (68, 5)
-DIFF_LABEL = (65, 6)
 
 # Pitch of the units, um
 PITCH_X = 11.80
@@ -67,14 +62,6 @@ CONTACT_PITCH = 0.50
 
 # Units whose mid node carries a label, for probes on the extracted array
 PROBED = ((0, 0), (SIZE - 1, SIZE - 1))
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def unit_cell():

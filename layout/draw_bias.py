@@ -10,8 +10,8 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bias_control import control_cell  # noqa: E402
 from bias_mirror import mirror_cell  # noqa: E402
+from kit import MET2, MET2_LABEL, box  # noqa: E402
 
-MET2, MET2_LABEL = (69, 20), (69, 5)
 
 # Nets that cross from the mirror's top edge to the control's bottom edge, at these x (um) in both cells
 CROSSING = {"vssa": 5, "vdda": 8, "iref": 11, "en_i": 14, "pd_i": 17, "vbcg": 20, "vbcgb": 23, "halfg": 26,
@@ -22,10 +22,6 @@ GAP = 3.0
 # Ports of the block: the pin of each half that brings it to the block's edge
 MIRROR_PORTS = {"iref": "iref:bottom", "vbp": "vbp:right", "vbc": "vbc:right"}
 CONTROL_PORTS = {"en_a": "en_a", "kick": "kick", "half_a": "half_a", "steer": "steer"}
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def label(cell, name, point, inward):

@@ -7,12 +7,9 @@ import sys
 
 import gdstk
 
-# Kit layers (layer, datatype)
-DIFF, TAP = (65, 20), (65, 44)
-NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
-POLY, LICON, LI1, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
-MET1, VIA1, MET2 = (68, 20), (68, 44), (69, 20)
-MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (  # noqa: E402
+    DIFF, LI1, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, NPC, NSDM, POLY, PSDM, TAP, VIA1, box, snap, square)
 
 # Diode nfet: two fingers of 5 um, L 2 um, sources outside and the shared drain in the middle
 FINGER = 5.0
@@ -27,18 +24,6 @@ CONTACT_PITCH = 0.50
 # Gate strap above the diffusion: poly, its licons, and the npc over them
 STRAP_GAP = 0.13
 STRAP_HEIGHT = 0.40
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def spread(low, high, size, pitch):

@@ -7,12 +7,10 @@ import sys
 
 import gdstk
 
-# Kit layers (layer, datatype)
-NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
-NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
-POLY, LICON, LI1, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
-MET1, VIA1, MET2 = (68, 20), (68, 44), (69, 20)
-MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (  # noqa: E402
+    DIFF, LI1, LICON, LVTN, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1,
+    box, snap, square)
 
 # Every cell is the same size, so that the five abut in one row
 WIDTH = 6.44
@@ -54,18 +52,6 @@ WEIGHTS = (16, 8, 4, 2, 1)
 
 # Driver gate columns: steer, d, dn (gdump driver), dn (buffer), dp (gout driver)
 C1, C2, C3, C4, C5 = 0.85, 1.49, 2.85, 4.17, 5.49
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def label(cell, name, layer, x, y):

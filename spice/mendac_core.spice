@@ -28,7 +28,7 @@ xsb2 vdda vssa b2 steer b2l out dump mendac_switch4
 xsb1 vdda vssa b1 steer b1l out dump mendac_switch2
 xsb0 vdda vssa b0 steer b0l out dump mendac_switch1
 
-* estimated wire loads outside the drawn array, 0.1 fF/um from the floorplan
+* estimated wire loads between the drawn blocks, 0.1 fF/um from the floorplan, until the core is drawn
 * cell lines: 100 um from the array's trunks to the switches
 * bias lines: 200 um from the bias block to the array's buses
 * out and dump: 200 um from the switches to the pin
