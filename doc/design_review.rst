@@ -243,16 +243,19 @@ reviewer who had no part in it. Rows R19 to R27 keep both.
        near 1.2 us, so the tail to 1 LSB takes 2 us, not 1 us. Drawing the vbc leg as four full units would
        slow it further, and as 1 uA units would leave the sources out of saturation at ss_hot.
      - medium
-     - Only the reference diode and the x8 leg become matched units when the bias block is drawn; the vbc leg
-       and the kick reference keep their sizes. The repair of R19 leaves a worst wake of 2.43 us.
+     - Only the reference diode and the x8 leg are matched units in the drawn bias block (nine strips of
+       mendac_bias_nunit in one row with dummies); the vbc leg and the kick reference keep their sizes beside
+       the row. The repair of R19 leaves a worst wake of 2.43 us on the schematic.
      - Wake bench at every corner, which prints the node's step and time constant (iref_step_mv,
        iref_tau_us, iref_1us_mv, iref_3us_mv); own row wake_ready_error.
    * - R25
      - The 40-unit PMOS stack drawn from the array's unit cell has 40 inner nodes, while its netlist is one
        pair with m = 40, so LVS of the drawn bias block would fail.
      - medium
-     - The stack's netlist becomes 40 unit instances when the bias block is drawn.
-     - Not built yet: the bias block is still a schematic.
+     - The stack's netlist is 40 instances of mendac_bias_punit with their own inner nodes, in a ring of 30
+       dummies that are the same chain, as the array's ring is.
+     - LVS of signoff/bias.toml (243 devices and 9 ports match); full_scale and full_scale_mismatch in
+       signoff/mendac.toml with the bias block extracted.
    * - R26
      - Supply rejection (0.16 LSB over the supply range) and noise (1.7 to 2.2 nA rms from 0.1 to 10 Hz at tt)
        miss the plan's budgets, and the plan named no change.

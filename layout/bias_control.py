@@ -83,6 +83,12 @@ DEVICES = [
     ("xhgpb", "p", 0.84, 0.35, 1, "halfg", "en_a", "vdda", 7, False),
     ("xhi_n", "n", 0.42, 0.15, 1, "half_i", "halfg", "vssa", 8, False),
     ("xhi_p", "p", 0.84, 0.35, 1, "half_i", "halfg", "vdda", 8, False),
+    ("xkfna", "n", 0.84, 0.15, 1, "nkfb", "kick_i", "nkfn", 36, False),
+    ("xkfpa", "p", 0.84, 0.35, 1, "nkfb", "kick_i", "vdda", 36, False),
+    ("xkfnb", "n", 0.84, 0.15, 1, "nkfn", "halfg", "vssa", 37, True),
+    ("xkfpb", "p", 0.84, 0.35, 1, "nkfb", "halfg", "vdda", 37, False),
+    ("xkfi_n", "n", 0.42, 0.15, 1, "kickf", "nkfb", "vssa", 38, False),
+    ("xkfi_p", "p", 0.84, 0.35, 1, "kickf", "nkfb", "vdda", 38, False),
 
     # steering gates
     ("xsgna", "n", 0.84, 0.15, 1, "kickg", "kick", "nsg", 9, False),
@@ -132,22 +138,21 @@ DEVICES = [
     ("xmnkc", "n", 1.0, 0.5, 20, "nkc", "nks", "vssa", 25, False),
     ("xswkc", "n", 1.0, 0.15, 1, "vbc", "kick_i", "nkc", 26, False),
     ("xtkpp", "p", 2.0, 0.15, 1, "kd", "kickb", "vbp", 27, False),
-    ("xshkf", "n", 2.0, 0.15, 1, "vbp", "halfg", "nkfs", 27, False),
     ("xtkcp", "p", 1.0, 0.15, 1, "kc", "kickb", "vbc", 28, False),
     ("xmnks", "n", 1.0, 0.5, 18, "nkv", "nks", "vssa", 29, False),
     ("xswkv", "n", 2.0, 0.15, 1, "vbp", "kick_i", "nkv", 30, False),
     ("xmnkf", "n", 1.0, 0.5, 19, "nkf", "nks", "vssa", 31, False),
-    ("xswkf", "n", 2.0, 0.15, 1, "nkfs", "kick_i", "nkf", 32, False),
+    ("xswkf", "n", 2.0, 0.15, 1, "vbp", "kickf", "nkf", 32, False),
 
     # power-down clamps and the vbc diode
-    ("xclbc", "p", 1.0, 0.15, 1, "vbc", "vbcg", "vdda", 33, False),
+    ("xclbc", "p", 0.42, 0.5, 1, "vbc", "vbcg", "vdda", 33, False),
     ("xclbp", "p", 1.0, 0.15, 1, "vbp", "en_i", "vdda", 34, False),
     ("xmpc", "p", 2.0, 3.0, 1, "vbc", "vbc", "vdda", 35, False),
 ]
 
 # Tracks from the NMOS row up; nets in one entry share a track and must not overlap
 TRACKS = [
-    ("nkk", "nhg", "nsg", "nst1", "nkv", "nkc"), ("nst2", "nkf"), ("nkfs",),
+    ("nkk", "nhg", "nsg", "nst1", "nkv", "nkc"), ("nst2", "nkf"), ("nkfn",), ("kickf",), ("nkfb",),
     ("en_i",), ("pd_i",), ("vbcg",), ("vbcgb",), ("halfg",), ("half_i", "ndm"), ("nkp",), ("vbp",), ("vbc",),
     ("ndl",), ("en_a",), ("kick",), ("half_a",), ("kickb",), ("kick_i",), ("kickg", "steerd1", "nso", "ndlb"),
     ("steerb", "nks"), ("steerd2", "kd"), ("steer",), ("vssa", "kc"),

@@ -46,6 +46,14 @@ xhgpb halfg en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24
 xhi_n half_i halfg vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhi_p half_i halfg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* kick of the sinks that the half range drops, kick_i and halfg
+xkfna nkfb kick_i nkfn vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkfnb nkfn halfg vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkfpa nkfb kick_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkfpb nkfb halfg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkfi_n kickf nkfb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkfi_p kickf nkfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * steering line, high only while en_a is high and kick is low
 * Every cell steers to dump while steer is low, so through the kick the cell lines charge to the dump clamp's
 * level before they join out. kick is gated by the raw enable, so a floating kick draws nothing while the keeper
@@ -218,8 +226,9 @@ xclkd kd kick_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=
 xmnks nkv nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18
 xswkv vbp kick_i nkv vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnkf nkf nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19
-xswkf nkfs kick_i nkf vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshkf vbp halfg nkfs vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The other 19 take one switch whose gate is kick in the full range only. Two switches in series left the node
+* between them floating in the half range while awake, where plain Newton from scratch then ran out of iterations.
+xswkf vbp kickf nkf vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbc kick: 5 x the vbc diode
 xmpkc kc kc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
@@ -230,9 +239,10 @@ xmnkc nkc nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xswkc vbc kick_i nkc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
-* vbc's clamp waits for the delay below, while a wake releases both lines at once
+* vbc's clamp waits for the delay below, while a wake releases both lines at once. It is weak (W/L 0.84), so its
+* edge is slow: at W/L 6.7 vbc rose in about 50 ns and coupled 22 nA into out through the cell lines 1.6 us after pd.
 xclbp vbp en_i vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclbc vbc vbcg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclbc vbc vbcg vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbc release delay for the power-down entry
 * vbc, with a fifth of vbp's load, would reach vdda first and cut the cascodes while the sources still conduct,

@@ -23,8 +23,9 @@ LAYERS = (
     ((89, 44), "none", "#804000"),     # capm
 )
 
-BLOCKS = ("mendac_array", "mendac_bias", "mendac_switch16", "mendac_switch8", "mendac_switch4",
-          "mendac_switch2", "mendac_switch1", "mendac_dump")
+# The large blocks at one scale, and the small ones enlarged beside them
+LARGE = ("mendac_array", "mendac_bias")
+SMALL = ("mendac_switch16", "mendac_switch8", "mendac_switch4", "mendac_switch2", "mendac_switch1", "mendac_dump")
 
 
 def read_top(path, name):
@@ -53,25 +54,27 @@ def main():
     parser.add_argument("--out", default="doc/blocks_layout.png")
     args = parser.parse_args()
 
-    # Place the blocks left to right at one scale
-    figure, axes = plt.subplots(figsize=(11, 4.2))
-    x, height = 0.0, 0.0
-    for name in BLOCKS:
-        path = f"{args.gds}/{name}.gds"
-        print(f"reading {path}", file=sys.stderr)
-        width, tall = draw(axes, read_top(path, name), x)
-        axes.text(x + width / 2, -6, f"{name.removeprefix('mendac_')}\n{width:.0f} x {tall:.0f}",
-                  ha="center", va="top", fontsize=6.5)
-        x += width + 12
-        height = max(height, tall)
-
-    # Label and save
-    axes.set_xlim(-5, x - 7)
-    axes.set_ylim(-22, height + 5)
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_yticks([])
-    axes.set_title("mendac leaf blocks as drawn, one scale (sizes in um)")
+    # Place each group left to right at one scale, with its sizes under each block
+    figure, panes = plt.subplots(1, 2, figsize=(11, 3.4), gridspec_kw={"width_ratios": [2.6, 1.4]})
+    for axes, names, gap in ((panes[0], LARGE, 12), (panes[1], SMALL, 1.5)):
+        x, height = 0.0, 0.0
+        for name in names:
+            path = f"{args.gds}/{name}.gds"
+            print(f"reading {path}", file=sys.stderr)
+            width, tall = draw(axes, read_top(path, name), x)
+            caption = name.removeprefix("mendac_").replace("switch", "sw")
+            text = f"{caption}\n{width:.1f} x {tall:.1f}" if name in LARGE else caption
+            axes.text(x + width / 2, -gap / 2, text, ha="center", va="top", fontsize=6)
+            x += width + gap
+            height = max(height, tall)
+        axes.set_xlim(-gap / 2, x - gap / 2)
+        axes.set_ylim(-2.5 * gap, height + gap / 2)
+        axes.set_aspect("equal")
+        axes.set_xlabel("x (um)")
+        axes.set_yticks([])
+    panes[0].set_title("array and bias block", fontsize=9)
+    panes[1].set_title("switch cells (6.4 x 10.2 each) and dump clamp (6.8 x 7.5), enlarged", fontsize=8)
+    figure.suptitle("mendac leaf blocks as drawn (sizes in um)", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out, dpi=140)
     print(f"wrote {args.out}", file=sys.stderr)

@@ -57,3 +57,29 @@ them are listed in the datasheet.
 The half range split the x8 leg and added its steering switches. A first cut sent ss_cold itself to gmin
 stepping, and the leg's switch sizes were chosen again from the iteration counts at the four corners in both
 ranges (doc/notes/half_range.rst).
+
+Drawn bias block
+----------------
+With every leaf block extracted, plain Newton ran out of its 100 iterations again in awake cases, and the op
+bench's rows missed. The iteration counts come from copies of the op bench's decks with ``rusage totiter`` after
+each ``op``. Three attempts were recorded:
+
+==========================================================  ================================================
+Netlist                                                     Cases that fell to gmin stepping (of 32)
+==========================================================  ================================================
+as first drawn (commit 1008d5d)                             4: code 255 awake at ss_hot and at tt and ss_hot
+                                                            in the half range, code 0 awake at ss_cold; 185
+                                                            to 188 iterations in the three counted, the
+                                                            other cases 29 to 59
+vbc's clamp weakened (pd_out_tail, see the bias block)      2: both awake codes at ss_cold in the half range,
+                                                            187 and 190; the other cases 30 to 66
+one switch for the 19 sinks that the half range drops       1: code 0 awake at ss_cold in the half range, 188;
+                                                            the other cases 29 to 56
+==========================================================  ================================================
+
+The two series switches of those sinks left the node between them floating in the half range while awake, the
+one such node of the bias block, so they became one switch whose gate is kick in the full range only (kickf).
+That took one case off, and the third netlist is the one drawn. A 1 GOhm resistor from each floating dummy mid
+node of the bias block to its gate net, tried in the deck alone, left the count of the last case at 188. The
+cases move by tens of iterations with each small change, as before, and no change found so far sets the last
+case under 100, so op_plain_newton_half stands in signoff/pending with that point.

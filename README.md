@@ -39,11 +39,11 @@ runs for more cycles (doc/notes/half_range.rst).
 
 | Block | File | Contents |
 |---|---|---|
-| mendac_bias | spice/mendac_bias.spice | NMOS diode on iref and x8 leg into the 40-unit cascode diode (vbp), both with lvt cascodes that hold their drains at one voltage, the x8 leg's second half steered to vdda by half_a in the half range, vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps with a delay that releases vbc after vbp, charge-cancelling dummies that follow their legs, MIM on vbp and vbc, the enable's keeper, the kick's gate and the steering line |
+| mendac_bias | spice/mendac_bias.spice | NMOS diode on iref and x8 leg into the 40-unit cascode diode (vbp), both with lvt cascodes that hold their drains at one voltage, the x8 leg's second half steered to vdda by half_a in the half range, vbc leg and diode, kick reference chain, kick diodes behind transmission gates, power-down clamps with a delay that releases vbc after vbp, charge-cancelling dummies that follow their legs, MIM on vbp and vbc, the enable's keeper, the kick's gate and the steering line. Drawn by layout/draw_bias.py from two halves, layout/bias_mirror.py and layout/bias_control.py |
 | mendac_array | spice/mendac_array.spice | 255 units and the spare, each a pfet_01v8 source (W 1 um, L 9 um) and cascode of its own, the dummy ring and a substrate ring on vssa. Written by layout/make_array.py and drawn by layout/draw_array.py |
-| mendac_switch | spice/mendac_switch.spice | lvt steering pair with low-crossing drivers, and a NAND at the input that steers to dump while steer is low; width scales with the cell's weight |
-| mendac_dump | spice/mendac_dump.spice | NMOS diode clamp on the dump node, sized like the LED load |
-| mendac_core | spice/mendac_core.spice | analog top, with the estimated loads of the wires outside the array in one marked group |
+| mendac_switch16, 8, 4, 2, 1 | spice/mendac_switch.spice | one cell for each weight: lvt steering pair with low-crossing drivers (mendac_swdrive, shared by the five), and a NAND at the input that steers to dump while steer is low; the pair's width is 0.42 um a unit of the weight, written out. Drawn by layout/draw_switch.py |
+| mendac_dump | spice/mendac_dump.spice | NMOS diode clamp on the dump node, sized like the LED load. Drawn by layout/draw_dump.py |
+| mendac_core | spice/mendac_core.spice | analog top of the drawn blocks, with the estimated loads of the wires between them in one marked group |
 | mendac_ctrl | logic/mendac_ctrl.sv | code and range register with the held range change, binary-to-thermometer decode, wake sequencer with both kick counts |
 
 ## Ports
@@ -192,11 +192,32 @@ record gives each cause.
 
 ## Layout
 
-The unit-source array is the one block drawn, by layout/draw_array.py with gdstk. layout/make_array.py writes the
-placement table layout/mendac_array.placement and the array netlist from it, and the drawing script reads the
-same table, so the drawn slot of every unit is the one simulated. The square is an XOR square whose rows and
-columns were reordered in mirrored pairs, so every cell's slots are point-symmetric about the centre and every
-cell's xy moment is zero.
+Every analog leaf block is drawn, each by a short gdstk script in layout/ that places its devices from
+hand-written tables and wires them in a fixed pattern, with the layers and shapes of the kit in layout/kit.py.
+Each block has a configuration of kind analog in signoff/ that runs Magic's full DRC rules and the kit's KLayout
+deck, LVS in netgen, extraction (capacitance only) and one row on that block alone, and signoff/mendac.toml
+names each block's GDS, so every bench simulates every leaf extracted. mendac_core is still a netlist that joins
+the drawn leaves, with the estimated loads of the wires between them marked in it.
+
+| Block | Script | Size (um) | LVS | Wiring | Configuration and row |
+|---|---|---|---|---|---|
+| mendac_array | layout/draw_array.py | 226.2 x 131.2 | 648 devices, 24 ports | 9.91 pF | signoff/array.toml: full scale at code 255 with the rest schematic, 50.78 to 51.11 uA |
+| mendac_bias | layout/draw_bias.py | 313.2 x 127.5 | 243 devices, 9 ports | 3.10 pF | signoff/bias.toml: full scale at code 255 with the rest schematic, 50.78 to 51.11 uA, and 25.40 to 25.53 uA in the half range |
+| mendac_switch16, 8, 4, 2, 1 | layout/draw_switch.py | 6.44 x 10.15 each | 12 devices, 7 ports each | 12.7 to 17.9 fF | signoff/switch.toml: each pair's drop from line to out at its cell's current, 13.3 to 59.0 mV against 100 mV |
+| mendac_dump | layout/draw_dump.py | 6.76 x 7.47 | 1 device, 2 ports | 2.7 fF | signoff/dump.toml: the dump node at 51 uA, 0.815 to 0.861 V within 0.2 to 1.0 V |
+
+LVS merges parallel devices, so a block's count is of merged devices. Every row is met at tt, ss_cold and ff_hot,
+and each configuration gives SIGNOFF PASS. The figures of this section come from `signoff run` of the four
+configurations and `make layout` on the work tree of commit 1008d5d on 2026-12-21.
+
+![The drawn leaf blocks at one scale](doc/blocks_layout.png)
+
+### Array
+
+layout/make_array.py writes the placement table layout/mendac_array.placement and the array netlist from it, and
+the drawing script reads the same table, so the drawn slot of every unit is the one simulated. The square is an
+XOR square whose rows and columns were reordered in mirrored pairs, so every cell's slots are point-symmetric
+about the centre and every cell's xy moment is zero.
 
 Each unit is drawn once and placed 324 times in one orientation: a p+ strip holding the source gate (L 9 um),
 the mid node without a contact and the cascode gate (L 1 um), with an n-tap above the source contact. A met1
@@ -210,25 +231,55 @@ powerdown bench can probe them on the extracted array.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 226.2 x 131.2 um, 0.0297 mm2 | layout/draw_array.py |
 | Worst xy moment of a cell | 0 slot^2; within the binary group b3 7.0, b2 9.0, b1 7.5, b0 and spare 2.8 | layout/make_array.py |
 | vdda drop at 51 uA, fed at one corner | 12.8 uV | layout/draw_array.py, from the kit's sheet resistances |
-| DRC | no violation in Magic's full rules or the kit's KLayout deck | signoff run signoff/array.toml |
-| LVS | 648 devices and 24 ports match in netgen | signoff run signoff/array.toml |
-| Wiring capacitance | 9.91 pF in all; vbp 1.46 pF, vbc 0.82 pF, a unary line 0.38 to 0.46 pF | Magic extraction |
 | Coupling of the 20 cell lines | 1.52 fF to vbp, 6.3 fF to vbc | Magic extraction |
-| Full scale at code 255 | 50.97 uA (tt), 50.78 uA (ss_cold), 51.11 uA (ff_hot) | array_fullscale bench, extracted array |
 
-The full-scale row of signoff/array.toml simulates the extracted array with the schematic bias, switches and
-dump clamp into the LED load, and holds it to the 49.47 to 52.53 uA of the mendac specification. Every bench of
-signoff/mendac.toml simulates the extracted array too, with its wiring capacitance. layout/check_placement.py
-traces every drain of the drawn GDS to its port and checks one unit of each cell in every row and column, the
-unit counts and the mirrored binary pairs, because LVS and the benches can't see two units of different cells
-swapped. Two planted faults in tests/faults/ slip the drawing script, and the sign-off shows that LVS and the
-placement check catch them. The figures of this section come from `signoff run signoff/array.toml` and `make
-layout` on 2026-12-20.
+layout/check_placement.py traces every drain of the drawn GDS to its port and checks one unit of each cell in
+every row and column, the unit counts and the mirrored binary pairs, because LVS and the benches can't see two
+units of different cells swapped.
 
 ![Drawn array, unit strips coloured by cell line](doc/array_layout.png)
+
+### Bias block
+
+layout/draw_bias.py stacks two halves and joins the 12 nets that cross between them with straight met2 at fixed
+x positions. The lower half (layout/bias_mirror.py) holds the matched devices. The NMOS reference diode and the
+eight units of the x8 leg are nine strips of one cell (W 16 um, L 16 um source and lvt cascode, mid node without
+a contact) in one row with a dummy at each end, in the order dummy, a, b, b, a, reference, a, b, b, a, dummy:
+both halves of the leg and the reference share the centroid, and the half that half_a steers (b) sits at
+offsets 2 and 3 while the half that stays (a) sits at 1 and 4, which splits a quadratic gradient least. Each unit
+is an instance of its own in the netlist, because copies made with m share one mismatch draw. The long NMOS (the
+kick reference, the vbc leg, the charge-cancelling dummies and the delay mirror) sit above the row at their own
+sizes, with the leg switches. The 40-unit vbp stack is the array's own unit cell, in the array's orientation, 5
+rows of 8 in a ring of 30 dummies at the right edge, where the array's bias buses will face it. Its netlist is 40
+unit instances with their own inner nodes, as in the array, because LVS can't match 40 drawn inner nodes to one.
+
+The upper half (layout/bias_control.py) holds every other device as a row of NMOS and a row of PMOS on either side
+of a channel of met2 tracks, one a net, from one table of instance, size, nets and slot. The vbp kick diode is
+220 fingers of W 0.89 um and L 8 um in 22 strips, and each kick sink is a W 1 um finger like the sinks' reference,
+as in the schematic. The MIMs of vbp, vbc and the vbc delay sit over the transistors of this half. Both halves carry p-tap rings on
+vssa and n-taps on vdda within the latch-up distance of every diffusion.
+
+layout/check_bias_row.py traces the drain of each of the row's eleven strips in the drawn GDS and checks the
+dummies at both ends, the reference in the centre and each half's centroid on the reference within 0.01 um,
+because LVS sees only how many units each net has.
+
+### Switch cells and dump clamp
+
+The five switch cells have one height and carry vdda, vssa, steer, out and dump as met2 rails across the whole
+cell at the same heights, so they abut in a row. The driver (mendac_swdrive) is drawn once and placed in each, and
+the pair sits above it, the weight-16 and weight-8 pairs as fingers of 1.68 um in an ABBA order on a shared line
+diffusion. d enters at the bottom edge and line leaves at the top. The dump clamp is the diode in two fingers of
+5 um inside a p-tap ring.
+
+### Planted layout faults
+
+Three planted layout faults in tests/faults/ slip a drawing script: array_track_off_by_one (caught by LVS),
+array_serpentine_rows (caught by the array's placement check) and bias_leg_one_side, which draws the x8 leg's
+halves on either side of the reference (caught by the bias block's row check, while LVS and full scale pass). The
+bias block's three circuit faults (range_steer_swapped, steer_rise_undelayed and vbc_clamp_on_enable) are drawn
+as well as netlisted, because the benches simulate the extracted block.
 
 ## Sign-off
 

@@ -64,20 +64,23 @@ The figures hold over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, h
 above. Min and max are taken over those corners, and over the ten fixed-seed mismatch samples at each corner
 where the row says so. Typ is tt.
 
-The Source column says what was simulated. "Extracted" means the unit-source array as drawn and extracted by
-Magic (capacitance only), with the bias, switches, dump clamp and LED load as schematics with junction areas and
-estimated wire loads, and the logic in d_cosim. The array is the only drawn block. "Model" means the Verilog-A
-model or its Python equations. The runs are:
+The Source column says what was simulated. "Extracted" means every analog leaf block as drawn and extracted by
+Magic (capacitance only): the unit-source array, the bias block, the five switch cells and the dump clamp. They
+are joined by the netlist of mendac_core, which still carries estimated loads for the wires between the blocks,
+and the LED load is a schematic. The logic runs in d_cosim. "Model" means the Verilog-A model or its Python
+equations. The runs are:
 
-- S: `signoff run signoff/mendac.toml` in `.ci/run` on a clean clone of commit 322fac7, 2026-12-21, verdict
-  SIGNOFF PASS.
-- A: `signoff run signoff/array.toml` in the same CI run, verdict SIGNOFF PASS.
+- E: `signoff run signoff/mendac.toml` on the work tree of commit 1008d5d, 2026-12-21, verdict SIGNOFF PASS.
+- A: `signoff run` of signoff/array.toml, signoff/bias.toml, signoff/switch.toml and signoff/dump.toml on the
+  same work tree, each verdict SIGNOFF PASS.
 - P: `make spread SPREAD_JOBS=2` on 2026-12-21 (doc/spread.rst): eight transistor samples of the model bench at
-  tt and 2000 seeds of the model in each range. The samples ran on the netlist before the first half of the x8
-  leg got its 2 um switch, a change that moves no unit's current and no mismatch draw.
+  tt and 2000 seeds of the model in each range. The samples ran on the schematic netlist before the bias block
+  was drawn, with the x8 leg's halves and the 40-unit stack as copies made with m, which share one mismatch
+  draw. The unit sigmas that the spread draws from are the array's, which that change does not move.
 - D: probe decks run by hand on 2026-12-20 from copies of the op bench and of a short wake deck, recorded in
-  doc/notes/operating_point.rst and doc/notes/steering_line.rst, before the half range.
-- L: `make layout` on 2026-12-20 (tools/draw_array.py).
+  doc/notes/operating_point.rst and doc/notes/steering_line.rst, before the half range and before the bias block
+  was drawn.
+- L: `make layout` on the work tree of commit 1008d5d (the scripts in layout/).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -308,16 +311,27 @@ slack and 0.116 ns of hold slack at the slow (ss, 1.60 V, 100 C) and fast (ff, 1
 
 ## Layout
 
-![Drawn array, unit strips coloured by cell line](array_layout.png)
+![The drawn leaf blocks at one scale](blocks_layout.png)
 
-The array measures 226.2 by 131.2 um with its dummy ring and substrate ring. DRC in Magic and KLayout is clean,
-LVS matches 648 devices and 24 ports, and the extracted wiring adds 9.91 pF in all (run A). The README's Layout
-section describes the drawing.
+Every analog leaf block is drawn and passes DRC in Magic and KLayout, LVS and its own row (run A):
+
+| Block | Size (um) | Area (mm2) | LVS | Wiring | Row of its own configuration |
+|---|---|---|---|---|---|
+| mendac_array | 226.2 x 131.2 | 0.0297 | 648 devices, 24 ports | 9.91 pF | full scale with the rest schematic, 50.78 to 51.11 uA |
+| mendac_bias | 313.2 x 127.5 | 0.0399 | 243 devices, 9 ports | 3.10 pF | full scale with the rest schematic, 50.78 to 51.11 uA (25.40 to 25.53 uA in the half range) |
+| mendac_switch16, 8, 4, 2, 1 | 6.44 x 10.15 each | 0.00007 each | 12 devices, 7 ports | 12.7 to 17.9 fF | each pair's drop at its cell's current, 13.3 to 59.0 mV |
+| mendac_dump | 6.76 x 7.47 | 0.00005 | 1 device, 2 ports | 2.7 fF | dump node at 51 uA, 0.815 to 0.861 V |
+
+The leaf blocks, 19 switch cells among them, cover 0.071 mm2 before they are assembled. The README's Layout
+section describes each drawing and its matching.
+
+![Drawn array, unit strips coloured by cell line](array_layout.png)
 
 ## What is not verified
 
-- Only the unit-source array is drawn. The bias block, switches, dump clamp and the macro's top level are
-  schematics with estimated wire loads, and the routed logic is not merged with the analog layout.
+- The leaf blocks are drawn, but the core and the macro are not assembled: mendac_core joins the extracted
+  leaves with estimated loads for the wires between them, the routed logic is not merged with the analog layout,
+  and there is no LEF of the macro.
 - The flow's own LVS (`make lvs`) fails as installed and is not run. The kit's full KLayout deck, run once outside
   CI on the flow's GDS, found one m3.6 minimum-area error at the code[2] pin, which the flow's routing check
   does not count.
