@@ -117,13 +117,13 @@ spread: all
 
 # Draw the datasheet's plots from the last sign-off run of signoff/mendac.toml
 SIGNOFF_RUN ?= $(BUILD)/signoff/mendac
-PLOT_SAMPLE ?= 6
+PLOT_SAMPLE ?= 8
 
 plots:
 	$(PYTHON) tools/plot_linearity.py $(SIGNOFF_RUN)/spec/linearity/tt_sample_$(PLOT_SAMPLE)/linearity.dat \
-		--out doc/linearity_tt.png --title "tt, mismatch sample $(PLOT_SAMPLE), extracted array"
+		--out doc/linearity_tt.png --title "tt, mismatch sample $(PLOT_SAMPLE), every block extracted"
 	$(PYTHON) tools/plot_wake.py $(SIGNOFF_RUN)/spec/wake/tt --spiceinit $(SIGNOFF_RUN)/spice/.spiceinit \
-		--out doc/wake_tt.png --title "Wake at code 255, tt, extracted array"
+		--out doc/wake_tt.png --title "Wake at code 255, tt, every block extracted"
 	$(PYTHON) tools/plot_array.py $(ARRAY_GDS) --out doc/array_layout.png
 	$(PYTHON) tools/plot_blocks.py --gds $(GDS_DIR) --out doc/blocks_layout.png
 

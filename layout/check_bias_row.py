@@ -11,7 +11,7 @@ import gdstk
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from check_placement import Pieces, PlacementError  # noqa: E402
+from check_placement import Pieces, PlacementError, read_top  # noqa: E402
 from kit import DIFF, LICON, POLY, PSDM, TAP  # noqa: E402
 
 TOP = "mendac_bias"
@@ -34,17 +34,6 @@ class Strip:
     orientation: tuple
     ends: tuple
     gate: object
-
-
-def read_top(path):
-    try:
-        library = gdstk.read_gds(path)
-    except Exception as problem:  # gdstk raises several kinds on a damaged file
-        raise PlacementError(f"{path}: not a readable GDS ({problem})") from problem
-    tops = [cell for cell in library.top_level() if cell.name == TOP]
-    if not tops:
-        raise PlacementError(f"{path}: no top cell {TOP}")
-    return tops[0]
 
 
 def transform(reference, offset):
@@ -255,7 +244,7 @@ def main():
     args = parser.parse_args()
     try:
         print(f"reading {args.gds}", file=sys.stderr)
-        top = read_top(args.gds)
+        top = read_top(args.gds, TOP)
         print(f"tracing the contacts of every {STRIP}", file=sys.stderr)
         strips, substrate = trace(top)
     except (PlacementError, OSError) as problem:

@@ -25,14 +25,14 @@ def cell_of(line):
     return "binary" if line in BINARY else line
 
 
-def read_top(path):
+def read_top(path, name=TOP):
     try:
         library = gdstk.read_gds(path)
     except Exception as problem:  # gdstk raises several kinds on a damaged file
         raise PlacementError(f"{path}: not a readable GDS ({problem})") from problem
-    tops = [cell for cell in library.top_level() if cell.name == TOP]
+    tops = [cell for cell in library.top_level() if cell.name == name]
     if not tops:
-        raise PlacementError(f"{path}: no top cell {TOP}")
+        raise PlacementError(f"{path}: no top cell {name}")
     return tops[0]
 
 

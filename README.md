@@ -78,11 +78,12 @@ wake releases both lines together.
 
 ## Results
 
-The figures below come from `signoff run signoff/mendac.toml` in the CI run of 2026-12-21 on a clean clone of
-commit 322fac7, whose verdict was SIGNOFF PASS. In that run the array is the extracted layout (Magic,
-capacitance only) and the bias, switches, dump clamp and LED load are schematic, with junction areas and the
-estimated loads of the wires outside the array, and the logic runs in d_cosim. The model_agree row compares the
-Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the OpenROAD flow.
+The figures below come from `signoff run signoff/mendac.toml` on the work tree of commit 7248d9f on 2026-12-21
+(run E of the datasheet), whose verdict was SIGNOFF OPEN with one row pending. In that run every analog leaf
+block is the extracted layout (Magic, capacitance only): the array, the bias block, the five switch cells and
+the dump clamp. mendac_core joins them with the estimated loads of the wires between them, the LED load is a
+schematic, and the logic runs in d_cosim. The model_agree row compares the Verilog-A model with those
+transistors, and the logic and flow rows come from Icarus and the OpenROAD flow.
 doc/datasheet.md is the user's guide to the macro, with every figure, its source and its run.
 The worst corner is the worst over tt, ss_cold, ss_hot and ff_hot, and a row that binds one corner shows only
 that corner.
@@ -202,13 +203,14 @@ the drawn leaves, with the estimated loads of the wires between them marked in i
 | Block | Script | Size (um) | LVS | Wiring | Configuration and row |
 |---|---|---|---|---|---|
 | mendac_array | layout/draw_array.py | 226.2 x 131.2 | 648 devices, 24 ports | 9.91 pF | signoff/array.toml: full scale at code 255 with the rest schematic, 50.78 to 51.11 uA |
-| mendac_bias | layout/draw_bias.py | 313.2 x 127.5 | 243 devices, 9 ports | 3.10 pF | signoff/bias.toml: full scale at code 255 with the rest schematic, 50.78 to 51.11 uA, and 25.40 to 25.53 uA in the half range |
+| mendac_bias | layout/draw_bias.py | 313.2 x 128.3 | 248 devices, 9 ports | 3.15 pF | signoff/bias.toml: full scale at code 255 with the rest schematic, 50.78 to 51.11 uA, and 25.40 to 25.54 uA in the half range |
 | mendac_switch16, 8, 4, 2, 1 | layout/draw_switch.py | 6.44 x 10.15 each | 12 devices, 7 ports each | 12.7 to 17.9 fF | signoff/switch.toml: each pair's drop from line to out at its cell's current, 13.3 to 59.0 mV against 100 mV |
 | mendac_dump | layout/draw_dump.py | 6.76 x 7.47 | 1 device, 2 ports | 2.7 fF | signoff/dump.toml: the dump node at 51 uA, 0.815 to 0.861 V within 0.2 to 1.0 V |
 
 LVS merges parallel devices, so a block's count is of merged devices. Every row is met at tt, ss_cold and ff_hot,
 and each configuration gives SIGNOFF PASS. The figures of this section come from `signoff run` of the four
-configurations and `make layout` on the work tree of commit 1008d5d on 2026-12-21.
+configurations and `make layout` on the work trees of commits 1008d5d and, for the bias block, 7248d9f on
+2026-12-21.
 
 ![The drawn leaf blocks at one scale](doc/blocks_layout.png)
 
@@ -285,8 +287,13 @@ as well as netlisted, because the benches simulate the extracted block.
 
 The project needs the `signoff` command, which is installed on the build machine. `signoff run` on each
 configuration in signoff/ is the sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off.
-Both signoff/mendac.toml and signoff/array.toml, the drawn array alone, give SIGNOFF PASS, and
-`signoff/pending`, the list of figures not yet met, is empty. CI prints the list at the end of every run.
+The configurations are signoff/mendac.toml (every bench of the macro, with every leaf block extracted) and one
+for each drawn block alone: signoff/array.toml, signoff/bias.toml, signoff/switch.toml and signoff/dump.toml.
+The four block configurations give SIGNOFF PASS. signoff/mendac.toml gives SIGNOFF OPEN, because one row stands
+in `signoff/pending`, the list of figures not yet met: op_plain_newton_half, where one operating point from
+scratch (code 0, awake, half range, ss_cold) needs 188 plain Newton iterations against ngspice's 100 with the
+bias block extracted (doc/notes/operating_point.rst). SIGNOFF OPEN is not signed off. CI prints the list at the
+end of every run.
 
 ## Running it
 
@@ -302,8 +309,8 @@ make check
 `make check` is the test command that CI runs (`.ci/run`). Other targets are `make cosim` (the d_cosim model
 of the logic), `make tables` (gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt in build/gmid),
 `make model` (compiles model/mendac.va with OpenVAF into build/model), `make generated` (rewrites the array's
-placement table and netlist and the function testbench from their scripts), `make layout` (draws the array into
-build/gds and checks its placement), `make logic` (the Icarus benches), `make flow` (the OpenROAD flow of
+placement table and netlist and the function testbench from their scripts), `make layout` (draws every leaf
+block into build/gds and checks the placement of the array and of the bias block's matched row), `make logic` (the Icarus benches), `make flow` (the OpenROAD flow of
 mendac_ctrl), `make spread` (the model's DNL and INL spread, doc/spread.rst), `make plots` (the datasheet's plots
 from the last sign-off run) and `make test`.
 While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one bench at one corner.

@@ -70,9 +70,10 @@ are joined by the netlist of mendac_core, which still carries estimated loads fo
 and the LED load is a schematic. The logic runs in d_cosim. "Model" means the Verilog-A model or its Python
 equations. The runs are:
 
-- E: `signoff run signoff/mendac.toml` on the work tree of commit 1008d5d, 2026-12-21, verdict SIGNOFF PASS.
+- E: `signoff run signoff/mendac.toml` on the work tree of commit 7248d9f, 2026-12-21, verdict SIGNOFF OPEN: every
+  row met but op_plain_newton_half, which stands in signoff/pending.
 - A: `signoff run` of signoff/array.toml, signoff/bias.toml, signoff/switch.toml and signoff/dump.toml on the
-  same work tree, each verdict SIGNOFF PASS.
+  work tree of commit 1008d5d, each verdict SIGNOFF PASS; the bias block's row and figures again on 7248d9f.
 - P: `make spread SPREAD_JOBS=2` on 2026-12-21 (doc/spread.rst): eight transistor samples of the model bench at
   tt and 2000 seeds of the model in each range. The samples ran on the schematic netlist before the bias block
   was drawn, with the x8 leg's halves and the 40-unit stack as copies made with m, which share one mismatch
@@ -80,7 +81,7 @@ equations. The runs are:
 - D: probe decks run by hand on 2026-12-20 from copies of the op bench and of a short wake deck, recorded in
   doc/notes/operating_point.rst and doc/notes/steering_line.rst, before the half range and before the bias block
   was drawn.
-- L: `make layout` on the work tree of commit 1008d5d (the scripts in layout/).
+- L: `make layout` on the work tree of commit 7248d9f (the scripts in layout/).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -318,11 +319,11 @@ Every analog leaf block is drawn and passes DRC in Magic and KLayout, LVS and it
 | Block | Size (um) | Area (mm2) | LVS | Wiring | Row of its own configuration |
 |---|---|---|---|---|---|
 | mendac_array | 226.2 x 131.2 | 0.0297 | 648 devices, 24 ports | 9.91 pF | full scale with the rest schematic, 50.78 to 51.11 uA |
-| mendac_bias | 313.2 x 127.5 | 0.0399 | 243 devices, 9 ports | 3.10 pF | full scale with the rest schematic, 50.78 to 51.11 uA (25.40 to 25.53 uA in the half range) |
+| mendac_bias | 313.2 x 128.3 | 0.0402 | 248 devices, 9 ports | 3.15 pF | full scale with the rest schematic, 50.78 to 51.11 uA (25.40 to 25.54 uA in the half range) |
 | mendac_switch16, 8, 4, 2, 1 | 6.44 x 10.15 each | 0.00007 each | 12 devices, 7 ports | 12.7 to 17.9 fF | each pair's drop at its cell's current, 13.3 to 59.0 mV |
 | mendac_dump | 6.76 x 7.47 | 0.00005 | 1 device, 2 ports | 2.7 fF | dump node at 51 uA, 0.815 to 0.861 V |
 
-The leaf blocks, 19 switch cells among them, cover 0.071 mm2 before they are assembled. The README's Layout
+The leaf blocks, 19 switch cells among them, cover 0.0712 mm2 before they are assembled. The README's Layout
 section describes each drawing and its matching.
 
 ![Drawn array, unit strips coloured by cell line](array_layout.png)
@@ -337,8 +338,12 @@ section describes each drawing and its matching.
   does not count.
 - Noise and supply rejection are not simulated yet. ngspice devices are silent in transient.
 - Corners beyond the four above were run once, outside CI, at eleven crossed corners in both ranges
-  (doc/crossed_corners.rst). The linearity bench was not part of those runs. Misses there are listed in that
-  record.
+  (doc/crossed_corners.rst), on the netlist before the bias block, switches and dump clamp were drawn. They were
+  not run again with those blocks extracted. The linearity bench was not part of those runs. Misses there are
+  listed in that record.
+- One operating point from scratch, code 0 awake in the half range at ss_cold, needs 188 plain Newton
+  iterations, over ngspice's default limit of 100, with the bias block extracted, so it falls to gmin stepping
+  (row op_plain_newton_half, in signoff/pending; doc/notes/operating_point.rst).
 - In the half range the settle, skew, sequencing, power-up, supply and bias-load benches were not run, and the
   powerdown and wake_led benches ran only at the crossed corners and by hand at the four corners. The cell lines
   charge to the dump clamp's level at 25.5 uA there, so a wake into an LED node held at the 51 uA level (0.81 to
@@ -346,8 +351,9 @@ section describes each drawing and its matching.
   high, `signoff sim` by hand on the netlist of run S), and up to 0.104 pC at the crossed corners.
 - The half range's linearity rests on two mismatch samples a corner and on the model's spread over 2000 seeds
   at the unit sigma of eight transistor samples.
-- The operating point converges by plain Newton at the four corners. Between them, at tt, ss and ff over 0 to
-  70 C and 1.71 to 1.89 V, it converged in every case in ngspice's default mode, while in the HSPICE
+- Apart from that point, the operating point converges by plain Newton at the four corners. Before the bias
+  block was drawn, between the corners, at tt, ss and ff over 0 to 70 C and 1.71 to 1.89 V, it converged in
+  every case in ngspice's default mode, while in the HSPICE
   compatibility mode three awake cases at ff (code 255 at 0 C and 1.80 V, code 0 at 27 C and 1.80 V, code 255
   at 70 C and 1.71 V) took 105 to 231 iterations, over ngspice's default limit of 100, and fell to gmin
   stepping (run D).
