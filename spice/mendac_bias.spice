@@ -221,7 +221,7 @@ xtkpn kd kick_i vbp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xtkpp kd kickb vbp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak clamp, so it never fights the gate before kd is cut from vbp
 xclkd kd kick_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 37 sinks, set in the wake bench at the four corners, leave -6 LSB (ss_cold) to +19 LSB (ss_hot) at the kick end
+* 37 sinks, set in the wake bench at the four corners, leave -1 LSB (ss_cold) to +20 LSB (ss_hot) at the kick end
 * The half range keeps 18 of them, so the whole kick diode aims at the units' 100 nA.
 xmnks nkv nks vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18
 xswkv vbp kick_i nkv vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

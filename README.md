@@ -92,31 +92,31 @@ that corner.
 |---|---|---|---|---|
 | function_tt | 0 checks missed | 0 | (tt only) | function |
 | function | 0 checks missed | 0 | 0 at every corner | function |
-| dnl | ±0.5 LSB | 0.088 to 0.191 LSB over 10 samples | 0.196 LSB, ss_cold sample 6 | linearity |
-| inl | ±1.0 LSB | 0.114 to 0.253 LSB over 10 samples | 0.262 LSB, ss_cold sample 6 | linearity |
-| dnl_stretch (stretch) | ±0.25 LSB | 0.191 LSB | 0.196 LSB, ss_cold sample 6 | linearity |
+| dnl | ±0.5 LSB | 0.073 to 0.234 LSB over 10 samples | 0.243 LSB, ss_cold sample 4 | linearity |
+| inl | ±1.0 LSB | 0.099 to 0.294 LSB over 10 samples | 0.305 LSB, ss_cold sample 8 | linearity |
+| dnl_stretch (stretch) | ±0.25 LSB | 0.234 LSB | 0.243 LSB, ss_cold sample 4 | linearity |
 | full_scale | 49.47 to 52.53 uA | 50.97 uA | 50.78 uA (ss_cold) to 51.11 uA (ff_hot) | fullscale |
-| full_scale_mismatch (own row) | 49.47 to 52.53 uA | 50.68 to 51.29 uA | 50.47 uA (ss_cold sample 1) to 51.40 uA (ff_hot sample 4) | linearity |
-| rout_step | 0.25 LSB at ss_cold | | 0.014 LSB | rout |
-| rout | 18 MOhm at ss_cold | | 280 MOhm | rout |
-| rout_ss_hot (own row) | 18 MOhm at ss_hot | | 243 MOhm | rout |
-| wake | 5 us | 1.63 us | 2.43 us (ss_cold) | wake |
-| wake_ready_error (own row) | ±1 LSB | -0.08 LSB | -0.43 LSB (ss_hot) to +0.22 LSB (ff_hot) | wake |
-| wake_short_ready_error (own row) | ±1 LSB | +0.005 LSB | -0.22 LSB (ss_hot) to +0.14 LSB (ff_hot) | wake |
-| wake_led_charge (own row) | 0.1 pC | 0.022 pC | 0.036 pC (ff_hot) | wake_led |
-| pd_current | 200 nA at ff_hot | | 6.9 nA | powerdown |
-| pd_out_tail (own row) | 1 us | 0.15 us | 0.17 us (ss_hot) | powerdown |
-| pd_mid_peak (own row) | vdda + 100 mV | vdda + 0.005 mV | vdda + 0.005 mV (tt) | powerdown |
-| pd_no_logic_supply (own row) | 200 nA | 13.9 nA | 16.0 nA (ff_hot) | sequencing |
-| pd_logic_powerup (own row) | 20 nA | 0.03 nA | 0.04 nA (ff_hot) | powerup |
-| steer_glitch (own row) | 0.3 V | 1.1 mV | 1.4 mV (ff_hot) | skew |
-| steer_wake_glitch (own row) | 0.3 V | 0.6 mV | 1.6 mV (ff_hot) | skew_wake |
+| full_scale_mismatch (own row) | 49.47 to 52.53 uA | 50.83 to 51.41 uA | 50.63 uA (ss_cold sample 5) to 51.52 uA (ff_hot sample 8) | linearity |
+| rout_step | 0.25 LSB at ss_cold | | 0.015 LSB | rout |
+| rout | 18 MOhm at ss_cold | | 264 MOhm | rout |
+| rout_ss_hot (own row) | 18 MOhm at ss_hot | | 232 MOhm | rout |
+| wake | 5 us | 1.54 us | 2.84 us (ss_cold) | wake |
+| wake_ready_error (own row) | ±1 LSB | -0.20 LSB | -0.55 LSB (ss_hot) to +0.19 LSB (ff_hot) | wake |
+| wake_short_ready_error (own row) | ±1 LSB | -0.09 LSB | -0.30 LSB (ss_hot) to +0.09 LSB (ff_hot) | wake |
+| wake_led_charge (own row) | 0.1 pC | 0.035 pC | 0.049 pC (ff_hot) | wake_led |
+| pd_current | 200 nA at ff_hot | | 7.2 nA | powerdown |
+| pd_out_tail (own row) | 1 us | 0.049 us | 0.067 us (ss_cold) | powerdown |
+| pd_mid_peak (own row) | vdda + 100 mV | vdda + 0.24 mV | vdda + 0.24 mV (tt) | powerdown |
+| pd_no_logic_supply (own row) | 200 nA | 14.1 nA | 16.5 nA (ff_hot) | sequencing |
+| pd_logic_powerup (own row) | 20 nA | 0.11 nA | 0.12 nA (ff_hot) | powerup |
+| steer_glitch (own row) | 0.3 V | 2.0 mV | 2.4 mV (ff_hot) | skew |
+| steer_wake_glitch (own row) | 0.3 V | 1.0 mV | 1.2 mV (ss_hot) | skew_wake |
 | steer_on (own row) | at least 1.5 V | 1.80 V | 1.71 V (ss_cold, ss_hot) | skew_wake |
 | op_plain_newton (own row) | 0 points | 0 | 0 at every corner | op |
 | supply | 130 uA at tt | 64.5 uA | (tt only) | supply |
-| settle_stretch (stretch) | 200 ns | 105 ns | 127 ns (ss_hot) | settle |
-| bias_load (own row) | 30 pF | 24.7 pF | 25.5 pF (ss_cold) | biasload |
-| model_agree | 0.15 LSB at tt | 0.00043 to 0.00045 LSB over 3 samples | (tt only) | model |
+| settle_stretch (stretch) | 200 ns | 109 ns | 133 ns (ss_hot) | settle |
+| bias_load (own row) | 30 pF | 26.9 pF | 27.7 pF (ss_cold) | biasload |
+| model_agree | 0.15 LSB at tt | 0.00036 to 0.00041 LSB over 3 samples | (tt only) | model |
 | cell_weight (own row) | 0.5 LSB | 0.00001 LSB | 0.00001 LSB | cells |
 | logic_bench | 0 checks failed | 0 | (one run) | logic |
 | logic_reset | 0 unknown outputs | 0 | (one run) | logic |
@@ -129,67 +129,70 @@ the same run:
 
 | Row | Limit | At tt | Worst over corners | Bench |
 |---|---|---|---|---|
-| full_scale_half | 24.735 to 26.265 uA | 25.49 uA | 25.40 uA (ss_cold) to 25.53 uA (ff_hot) | fullscale |
-| full_scale_mismatch_half | 24.735 to 26.265 uA | 25.32 to 25.41 uA | 25.22 uA (ss_cold sample 1) to 25.45 uA (ff_hot sample 2) | linearity |
-| dnl_half | ±0.5 LSB | 0.127 to 0.227 LSB over 2 samples | 0.238 LSB, ss_cold sample 1 | linearity |
-| inl_half | ±1.0 LSB | 0.171 to 0.233 LSB over 2 samples | 0.245 LSB, ss_cold sample 1 | linearity |
-| rout_step_half | 0.25 LSB | 0.006 LSB | 0.0066 LSB (ss_hot) | rout |
-| wake_half | 5 us | 2.38 us | 3.15 us (ss_hot) | wake |
-| wake_half_ready_error | ±1 LSB | +0.04 LSB | -0.14 LSB (ss_cold) to +0.26 LSB (ff_hot) | wake |
-| wake_half_short_ready_error | ±1 LSB | +0.05 LSB | -0.06 LSB (ss_cold) to +0.17 LSB (ff_hot) | wake |
-| op_plain_newton_half | 0 points | 0 | 0 at every corner | op |
-| cell_weight_half | 0.5 LSB | 0.00002 LSB | 0.00002 LSB | cells |
-| model_agree_half | 1 nA at tt | 0.00020 to 0.00027 nA over 3 samples | (tt only) | model |
+| full_scale_half | 24.735 to 26.265 uA | 25.49 uA | 25.40 uA (ss_cold) to 25.54 uA (ff_hot) | fullscale |
+| full_scale_mismatch_half | 24.735 to 26.265 uA | 25.48 to 25.71 uA | 25.38 uA (ss_cold sample 1) to 25.74 uA (ff_hot sample 2) | linearity |
+| dnl_half | ±0.5 LSB | 0.166 to 0.203 LSB over 2 samples | 0.212 LSB, ss_cold sample 2 | linearity |
+| inl_half | ±1.0 LSB | 0.179 to 0.261 LSB over 2 samples | 0.273 LSB, ss_cold sample 2 | linearity |
+| rout_step_half | 0.25 LSB | 0.0070 LSB | 0.0075 LSB (ss_hot) | rout |
+| wake_half | 5 us | 2.53 us | 3.22 us (ss_cold) | wake |
+| wake_half_ready_error | ±1 LSB | +0.05 LSB | -0.16 LSB (ss_cold) to +0.34 LSB (ff_hot) | wake |
+| wake_half_short_ready_error | ±1 LSB | +0.05 LSB | -0.09 LSB (ss_cold) to +0.20 LSB (ff_hot) | wake |
+| op_plain_newton_half (pending) | 0 points | 0 | 1 point at ss_cold (code 0, awake): missed, in signoff/pending | op |
+| cell_weight_half | 0.5 LSB | 0.00001 LSB | 0.00002 LSB | cells |
+| model_agree_half | 1 nA at tt | 0.00014 to 0.00018 nA over 3 samples | (tt only) | model |
 
 The linearity rows hold over ten fixed-seed mismatch samples at each corner. `signoff sim signoff/mendac.toml
 linearity --corner tt` repeats the ten samples at tt. The plot shows the transfer curve, DNL and INL of sample
-6, the one with the largest INL at tt (`make plots` draws it from that run's sweep). The kit draws mismatch per
-instance in netlist order, and the half range split the x8 leg and added its switches to the bias block, so every unit drew again:
-the samples differ from those of earlier runs, and the worst DNL moved from 0.210 to 0.196 LSB with no change to
-the array. The half range's linearity rows hold over two samples a corner, and its spread over 2000 seeds is a
-model figure: worst DNL 0.406 LSB and worst INL 0.585 LSB at a unit sigma of 1.86% (doc/spread.rst, `make
-spread` on 2026-12-21).
+8, the one with the largest INL at tt (`make plots` draws it from that run's sweep). The kit draws mismatch per
+instance in netlist order, and the drawn bias block has every unit of its row and stack as an instance of its
+own, so every unit drew again: the samples differ from those of earlier runs, and the worst DNL moved from 0.196
+to 0.243 LSB with no change to the array. The half range's linearity rows hold over two samples a corner, and its
+spread over 2000 seeds is a model figure: worst DNL 0.406 LSB and worst INL 0.585 LSB at a unit sigma of 1.86%
+(doc/spread.rst, `make spread` on 2026-12-21, before the blocks were drawn).
 
 The wake bench starts from 50 us of power-down with the clock stopped, so its first wake is one between LED
 pulses (doc/notes/settled_wake.rst). After 15 us awake it powers down for 1 us with the clock running and
-wakes again, which the vbc leg's own dummy keeps within 0.22 LSB when ready rises
+wakes again, which the vbc leg's own dummy keeps within 0.31 LSB when ready rises
 (doc/notes/short_power_down.rst). With half_a high the same bench wakes with the 18-cycle kick, and both wakes
-are within 0.26 LSB when ready rises (doc/notes/half_range.rst). The wake_led bench wakes from a settled power-down into an LED node that a
-second 51 uA source holds at its working voltage (0.81 to 0.85 V), and the steering line keeps the charge
-pulled from it at 0.036 pC or less, against 1.35 to 1.68 pC before (doc/notes/steering_line.rst). A node held
-higher, at 0.95 to 0.97 V, loses 0.13 pC, which the datasheet states as a limit. The skew and skew_wake benches
-drive en_a and kick 1 ns apart in both orders at a pd during the kick and at a wake, and steer stays within
-1.6 mV of ground.
-The op bench solves codes 0 and 255, awake and in power-down, from scratch by plain Newton at every corner
-(doc/notes/operating_point.rst). The powerdown bench now starts powered down, because the logic
-and Verilator start at 0 and en_a low is power-down, so the unit mid nodes rest at vdda before the first wake,
-and pd_mid_peak reads that rest level. No mid node rises above it at the power-down entry.
+are within 0.34 LSB when ready rises (doc/notes/half_range.rst). The wake_led bench wakes from a settled
+power-down into an LED node that a second 51 uA source holds at its working voltage, and the steering line keeps
+the charge pulled from it at 0.049 pC or less, against 1.35 to 1.68 pC before it was added
+(doc/notes/steering_line.rst). A node held higher, at 0.95 to 0.97 V, loses 0.13 pC (run D of the datasheet,
+before the blocks were drawn), which the datasheet states as a limit. The skew and skew_wake benches drive en_a
+and kick 1 ns apart in both orders at a pd during the kick and at a wake, and steer stays within 2.4 mV of
+ground. The op bench solves codes 0 and 255, awake and in power-down, from scratch by plain Newton at every
+corner but one point of the half range (doc/notes/operating_point.rst). The powerdown bench starts powered down,
+because the logic and Verilator start at 0 and en_a low is power-down, so the unit mid nodes rest at vdda before
+the first wake, and pd_mid_peak reads that rest level. No mid node rises more than 0.24 mV above it at the
+power-down entry.
 
 The model bench takes the 19 cell currents, the spare's current and the output conductance from one transistor
 deck, which then sweeps every code, and runs the Verilog-A model with them into the same load (R2 of the plan
 review). Over 2000 seeds drawn from the measured unit sigma, the model's DNL and INL spread is recorded in
 doc/spread.rst (`make spread`, outside CI).
 
-Seven planted faults were caught in the same run:
+Seven planted faults were caught in the same run. The bias block's three circuit faults are drawn as well as
+netlisted, because the benches simulate the extracted block:
 
 | Fault | Caught by | Figure |
 |---|---|---|
-| tests/faults/vbc_clamp_on_enable.patch (circuit) | pd_mid_peak | mid node 510 to 624 mV above vdda at the four corners |
+| tests/faults/vbc_clamp_on_enable.patch (circuit, drawn) | pd_mid_peak | mid node 149 to 295 mV above vdda at the four corners |
 | tests/faults/core_binary_lines_reversed.patch (circuit, moves the model's binary cell currents) | cell_weight | 7.0 LSB at every corner |
-| tests/faults/switches_on_enable.patch (circuit) | wake_led_charge | 1.47 to 1.86 pC |
-| tests/faults/steer_rise_undelayed.patch (circuit) | steer_glitch | 0.65 to 1.31 V |
-| tests/faults/range_steer_swapped.patch (circuit, the range's steering switches swapped) | full_scale_half | 50.78 to 51.11 uA with half_a high |
+| tests/faults/switches_on_enable.patch (circuit) | wake_led_charge | 1.49 to 1.86 pC |
+| tests/faults/steer_rise_undelayed.patch (circuit, drawn) | steer_glitch | 0.57 V at ff_hot (7 mV at the others) |
+| tests/faults/range_steer_swapped.patch (circuit, drawn, the range's steering switches swapped) | full_scale_half | 50.78 to 51.11 uA with half_a high |
 | tests/faults/ctrl_decode_off_by_one.patch (logic) | logic_bench | 5551 checks failed |
 | tests/faults/ctrl_range_at_once.patch (logic, a range change applied at once while awake) | logic_bench | 4638 checks failed |
 
-![Transfer curve, DNL and INL at tt, mismatch sample 6, extracted array](doc/linearity_tt.png)
+![Transfer curve, DNL and INL at tt, mismatch sample 8, every block extracted](doc/linearity_tt.png)
 
 Every bench but linearity was also run once at eleven crossed corners of process, supply, temperature,
-passives and a logic supply apart from vdda, in both ranges, outside CI (doc/crossed_corners.rst, 2026-12-21).
-333 of 341 row figures met their limits. The misses are four operating points that fell to gmin stepping, the
-half-range copy of the LED-wake charge at two crossings (0.104 and 0.111 pC against 0.1 pC), and one check of
-the function bench at ss_hv_cold, where the vbc delay outlasts the window of its power-down current check. The
-record gives each cause.
+passives and a logic supply apart from vdda, in both ranges, outside CI (doc/crossed_corners.rst, 2026-12-21),
+on the netlist before the bias block, switches and dump clamp were drawn. 333 of 341 row figures met their
+limits there. The misses are four operating points that fell to gmin stepping, the half-range copy of the
+LED-wake charge at two crossings (0.104 and 0.111 pC against 0.1 pC), and one check of the function bench at
+ss_hv_cold, where the vbc delay outlasts the window of its power-down current check. The record gives each
+cause. The crossings were not run again with the blocks extracted.
 
 ## Layout
 
@@ -317,52 +320,58 @@ While you design, `signoff sim signoff/mendac.toml BENCH --corner tt` runs one b
 
 `make sim` runs each bench of the table but model, cells, logic and flow once at tt, with no mismatch samples,
 and stops with an error when a bench gives no value. Benches with half-range rows run in both ranges. On a fresh
-clone of commit 53b03b2 with an empty HOME, the README's first command installed the packages, built everything
-and printed every figure in 18 min 41 s on 2026-12-21, with all 26 rows that it prints met, and with PDK_ROOT
-pointing nowhere `make sim BENCHES=op` stopped with exit status 2 (on the CI clone of commit 322fac7).
+clone of commit 7248d9f, with HOME set to an empty folder, the README's first command installed the packages,
+built everything and printed every figure in 42 min 55 s on 2026-12-21, with all 28 rows that it prints met,
+while run E of the datasheet shared the machine's cores. With PDK_ROOT pointing nowhere, `make sim BENCHES=op`
+on that clone stopped with exit status 2. Magic, which extracts the drawn blocks, needs a HOME: with HOME unset
+it stops with a segmentation fault before it reads its script, and `.ci/run` gives it a HOME of its own.
 
 | Bench | What it does | Run time at tt |
 |---|---|---|
-| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake, then a load while awake in the same range (at once) and one in the half range (held), a wake into the half range with its 18-cycle kick, and a held load back to the full range; prints errors | 237 to 255 s |
-| linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py); ten samples a corner in the full range, two in the half range | 45 to 93 s a sample (half range 44 to 62 s) |
-| fullscale | code 255 into the load, in both ranges | 4 to 7 s |
-| rout | code 255, LED node forced to 0.2 and 1.0 V, in both ranges | 5 to 11 s |
-| wake | code 255 loaded in power-down, 50 us of power-down with the clock stopped, pd released; prints t_wake_us, the error 100 ns after the kick and when ready rises, and the 1 uA node's step and time constant (benches/wake_post.py); then after 15 us awake 1 us of power-down with the clock running and a second wake, judged alike; runs in both ranges | 128 to 153 s |
-| wake_led | from a settled power-down, a wake at code 255 into the LED node held at its working voltage by a second 51 uA source; prints the charge pulled from the node and its dip | 29 to 30 s |
-| powerdown | pd raised at code 255; time until out is under 0.1 LSB, charge into out, peak of two unit mid nodes, and vdda current 20 to 25 us after pd | 73 to 96 s |
-| supply | vdda current at code 255 | 7 s |
-| settle | 0 to 255 step through the register, settling to 0.5 LSB, and vbp's excursion | 72 to 88 s |
-| biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 11 to 16 s |
-| sequencing | vdda up with vddd at 0 V, pd high and then low; vddd ramping 10 us after vdda with pd high; a wake; vddd switched off while awake; vdda switched off and on with pd high, then a wake; prints vdda's current in each case | 222 to 233 s |
-| powerup | vddd ramping with pd high, en_a and kick from the kit's reset flop at transistor level, every code line high; peak output and vdda current | 23 to 30 s |
-| skew | en_a and kick falling 1 ns apart in both orders at a pd during the kick; peak of the steering line | 57 to 220 s |
-| skew_wake | en_a and kick rising 1 ns apart in both orders at a wake; peak of the steering line, and its level after the kick | 52 to 151 s |
-| op | operating point from scratch at codes 255 and 0, awake and in power-down, each after a reset; counts the cases that needed gmin stepping, source stepping or a transient operating point (benches/op_post.py); runs in both ranges | 11 to 16 s |
-| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; the half range's cell currents are taken again with half_a high and compared with the model's one-hot currents; prints inl_diff_lsb and half_onehot_diff_na (benches/model.py) | 63 to 127 s a sample |
-| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner and in both ranges; prints each cell's error against its weight | 12 to 35 s |
+| function | reset, code 255 loaded in power-down, a wake after 50 us of power-down with the clock stopped, 15 codes through the register, power-down with the clock stopped, power-down during the kick, a code loaded in power-down and a second wake, then a load while awake in the same range (at once) and one in the half range (held), a wake into the half range with its 18-cycle kick, and a held load back to the full range; prints errors | 450 to 574 s |
+| linearity | .dc sweep of all 256 codes, each code solved from the one before, then DNL, INL and full scale by endpoint fit (benches/linearity_post.py); ten samples a corner in the full range, two in the half range | 74 to 180 s a sample (half range 72 to 108 s) |
+| fullscale | code 255 into the load, in both ranges | 11 to 16 s |
+| rout | code 255, LED node forced to 0.2 and 1.0 V, in both ranges | 15 to 21 s |
+| wake | code 255 loaded in power-down, 50 us of power-down with the clock stopped, pd released; prints t_wake_us, the error 100 ns after the kick and when ready rises, and the 1 uA node's step and time constant (benches/wake_post.py); then after 15 us awake 1 us of power-down with the clock running and a second wake, judged alike; runs in both ranges | 243 to 436 s (half range 221 to 289 s) |
+| wake_led | from a settled power-down, a wake at code 255 into the LED node held at its working voltage by a second 51 uA source; prints the charge pulled from the node and its dip | 61 to 215 s |
+| powerdown | pd raised at code 255; time until out is under 0.1 LSB, charge into out, peak of two unit mid nodes, and vdda current 20 to 25 us after pd | 159 to 317 s |
+| supply | vdda current at code 255 | 12 s |
+| settle | 0 to 255 step through the register, settling to 0.5 LSB, and vbp's excursion | 155 to 282 s |
+| biasload | largest imag(Y)/omega of vbp and vbc from 1 kHz to 10 MHz, kick on and off | 33 to 49 s |
+| sequencing | vdda up with vddd at 0 V, pd high and then low; vddd ramping 10 us after vdda with pd high; a wake; vddd switched off while awake; vdda switched off and on with pd high, then a wake; prints vdda's current in each case | 399 to 549 s |
+| powerup | vddd ramping with pd high, en_a and kick from the kit's reset flop at transistor level, every code line high; peak output and vdda current | 44 to 49 s |
+| skew | en_a and kick falling 1 ns apart in both orders at a pd during the kick; peak of the steering line | 109 to 177 s |
+| skew_wake | en_a and kick rising 1 ns apart in both orders at a wake; peak of the steering line, and its level after the kick | 100 to 130 s |
+| op | operating point from scratch at codes 255 and 0, awake and in power-down, each after a reset; counts the cases that needed gmin stepping, source stepping or a transient operating point (benches/op_post.py); runs in both ranges | 23 to 31 s |
+| model | one deck takes the 19 cell currents at out = 0.8 V, the spare's, the output conductance at code 255 and all 256 codes into the load; the Verilog-A model is swept into the same load with those parameters; the half range's cell currents are taken again with half_a high and compared with the model's one-hot currents; prints inl_diff_lsb and half_onehot_diff_na (benches/model.py) | 190 to 280 s a sample |
+| cells | the cell currents and output conductance of the model deck alone, nominal, at every corner and in both ranges; prints each cell's error against its weight | 42 to 136 s |
 | logic | Icarus: self-checking testbench of mendac_ctrl against a reference model of the sequence table, and the reset test (benches/logic.py) | 1 s |
-| flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 153 s |
-| array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 6 to 8 s |
+| flow | stock OpenROAD flow of mendac_ctrl on sky130hd at 10 MHz, then OpenSTA at the slow and fast libraries with a 5% derate (flow/run_flow.py) | 213 s |
+| array_fullscale | signoff/array.toml: code 255 through the extracted array alone | 7 to 8 s |
+| bias_fullscale | signoff/bias.toml: code 255 through the extracted bias block alone, in both ranges | 9 to 15 s |
+| switch_drop | signoff/switch.toml: each extracted switch cell at its cell's current into the LED load | 1 s |
+| dump_level | signoff/dump.toml: the extracted dump clamp at 51 uA | under 1 s |
 
-The run times are those of each run folder of the CI run of commit 322fac7, from the first to the last file
-written in it, with up to eight runs side by side, over every corner, sample and range. In signoff's HSPICE
+The run times are those of each run folder of the CI run of commit ca178b8, from the first to the last file
+written in it, with up to eight runs side by side, over every corner, sample and range. The transient benches
+take about twice as long as before the blocks were drawn. The extracted bias block holds 523 transistors, 220 of
+them the kick diode's fingers and 140 the stack's 40 units and 30 dummies, where its schematic before held 89
+instances, copies made with m among them. In the powerdown deck at tt one Newton iteration took 17 ms with every
+block extracted against 12 ms with every block as a schematic (`signoff sim --schematic`), over the same 2300
+time points. In signoff's HSPICE
 compatibility a .dc sweep solves every code from scratch, which plain Newton can't do on these netlists, so the
 linearity deck and the model bench clear that mode once the netlist is read and step each code from the one
 before (doc/notes/sweep_convergence.rst). A linearity sample took 140 to 470 s before.
 
-The CI run whose figures this README quotes, `.ci/run` on a clean clone of commit 322fac7 with an empty HOME and a copy of shared/ beside
-it, passed in 24 min 57 s on 8 cores and 154 CPU-minutes (`/usr/bin/time`: 9056 s user, 190 s sys), of which
-`make check` took 1493 s, the spec phase 1082 s and the fault phase 323 s. It gave SIGNOFF PASS for
-signoff/array.toml and for signoff/mendac.toml (42 of 42 rows and 7 of 7 faults) and an empty
-`signoff/pending`. A run on a clean clone of commit 59786f7, in which only docs, plots and the plot sample had
-changed, passed with the same verdicts in 25 min 34 s and 162 CPU-minutes (`make check` 1530 s), and one of
-commit 9b17998, after a change to the reset testbench alone, in 28 min 4 s and 169 CPU-minutes (`make check`
-1682 s, fault phase 428 s), so the wall time varies by a few minutes from run to run. The run before
-these, of commit 3784754 with the skew bench in one deck and a second wake at
-the end of the function bench, gave the same verdicts but took 30 min 34 s and 177 CPU-minutes: its fault phase
-ran the planted steering fault through four skew runs of about 125 s one after another (500 s), so the skew
-bench was split at its pd and wake edges and the function bench's last wake was dropped. The CI runs before the
-half range took 18 min 58 s (113 CPU-minutes, commit 22c369a) to 27 min 16 s (commit c62ec52).
+`.ci/run` on a clean clone of commit ca178b8 with HOME unset (the script gives the tools a HOME of its own) and
+a copy of shared/ beside it passed in 52 min 18 s on 8 cores and 309 CPU-minutes (`/usr/bin/time`: 18232 s
+user, 309 s sys), of which `make check` took 3135 s, the spec phase of signoff/mendac.toml 2227 s and its fault
+phase 731 s. It gave SIGNOFF PASS for signoff/array.toml, signoff/bias.toml, signoff/switch.toml and
+signoff/dump.toml, and SIGNOFF OPEN for signoff/mendac.toml (41 of 42 rows, op_plain_newton_half pending, and 7
+of 7 faults), with its figures equal to those of run E in every row. This is over the 30 minutes that CI aims
+at: the CI runs before the blocks were drawn took 25 to 28 minutes and 154 to 169 CPU-minutes (commits 322fac7,
+59786f7 and 9b17998), and the longer transient benches above now set the time. After ca178b8 only the docs and
+one comment of spice/mendac_bias.spice changed.
 
 ## Design notes
 

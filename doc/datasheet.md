@@ -86,39 +86,39 @@ equations. The runs are:
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 8 | | bits | | |
-| LSB | endpoint fit, 40 mismatch samples | 197.9 | 198.7 to 201.1 | 201.6 | nA | extracted | S |
-| Full-scale current | code 255, nominal | 50.78 | 50.97 | 51.11 | uA | extracted | S |
-| Full-scale current | code 255, 40 mismatch samples | 50.47 | | 51.40 | uA | extracted | S |
-| Zero-scale current | code 0, 40 mismatch samples | 0.028 | 0.031 | 0.036 | nA | extracted | S |
-| DNL, absolute, worst code | 40 mismatch samples | 0.079 | 0.088 to 0.191 | 0.196 | LSB | extracted | S |
-| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.102 | 0.114 to 0.253 | 0.262 | LSB | extracted | S |
+| LSB | endpoint fit, 40 mismatch samples | 198.5 | 199.3 to 201.6 | 202.0 | nA | extracted | E |
+| Full-scale current | code 255, nominal | 50.78 | 50.97 | 51.11 | uA | extracted | E |
+| Full-scale current | code 255, 40 mismatch samples | 50.63 | | 51.52 | uA | extracted | E |
+| Zero-scale current | code 0, 40 mismatch samples | 0.095 | 0.105 | 0.118 | nA | extracted | E |
+| DNL, absolute, worst code | 40 mismatch samples | 0.065 | 0.073 to 0.234 | 0.243 | LSB | extracted | E |
+| INL, absolute, worst code, endpoint fit | 40 mismatch samples | 0.088 | 0.099 to 0.294 | 0.305 | LSB | extracted | E |
 | DNL, absolute, worst code | 2000 seeds, unit sigma 1.40% from 8 transistor samples | | 0.147 mean | 0.305 | LSB | model | P |
 | INL, absolute, worst code | 2000 seeds, as above | | 0.197 mean | 0.440 | LSB | model | P |
-| Output resistance | code 255, out 0.2 to 1.0 V | 243 (ss_hot) | | | MOhm | extracted | S |
-| Output current change | code 255, out 0.2 to 1.0 V, ss_cold | | 0.014 | | LSB | extracted | S |
-| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 1.63 | 1.63 | 2.43 | us | extracted | S |
-| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 3.508 | 3.509 | 3.510 | us | extracted | S |
-| Output error when ready rises | code 255, after 50 us of power-down | -0.43 | -0.08 | +0.22 | LSB | extracted | S |
-| Wake time to +-1 LSB | code 255, after 15 us awake and 1 us of power-down, clock running | 1.72 | 1.72 | 2.16 | us | extracted | S |
-| Output error when ready rises | code 255, after 15 us awake and 1 us of power-down | -0.22 | +0.005 | +0.14 | LSB | extracted | S |
-| Charge pulled from the LED node | code 255, from a settled power-down, node held at 0.81 to 0.85 V by a second 51 uA source | 0.012 | 0.022 | 0.036 | pC | extracted | S |
-| Dip of the LED node | as above | 5.0 | 10.5 | 19.1 | mV | extracted | S |
+| Output resistance | code 255, out 0.2 to 1.0 V | 232 (ss_hot) | | | MOhm | extracted | E |
+| Output current change | code 255, out 0.2 to 1.0 V, ss_cold | | 0.015 | | LSB | extracted | E |
+| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 1.54 | 1.54 | 2.84 | us | extracted | E |
+| ready after pd falls | KICK_CYCLES 10, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 3.505 | 3.505 | 3.518 | us | extracted | E |
+| Output error when ready rises | code 255, after 50 us of power-down | -0.55 | -0.20 | +0.19 | LSB | extracted | E |
+| Wake time to +-1 LSB | code 255, after 15 us awake and 1 us of power-down, clock running | 1.62 | 1.62 | 2.23 | us | extracted | E |
+| Output error when ready rises | code 255, after 15 us awake and 1 us of power-down | -0.30 | -0.09 | +0.09 | LSB | extracted | E |
+| Charge pulled from the LED node | code 255, from a settled power-down, node held at 0.81 to 0.85 V by a second 51 uA source | 0.023 | 0.035 | 0.049 | pC | extracted | E |
+| Dip of the LED node | as above | 8.8 | 15.2 | 24.9 | mV | extracted | E |
 | Charge pulled from the LED node | code 255, node held at 0.95 to 0.97 V by a second 102 uA source, ss_cold and ff_hot | 0.128 | | 0.130 | pC | extracted | D |
-| Steering line, peak | en_a and kick 1 ns apart in either order, at a wake and at pd during the kick | 0.9 | 1.1 | 1.6 | mV | extracted | S |
-| Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 0 | of 4 | extracted | S |
-| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 104.4 | 105.2 | 127.4 | ns | extracted | S |
-| Supply current of vdda | code 255 | | 64.5 | | uA | extracted | S |
-| Supply current of vdda | power-down, 20 to 25 us after pd | 4.7 | 5.4 | 6.9 | nA | extracted | S |
-| Supply current of vdda | vddd at 0 V, pd high | 12.4 | 13.9 | 16.0 | nA | extracted | S |
-| Supply current of vdda | vddd switched off while awake, 20 us later | 4.9 | 5.6 | 6.9 | nA | extracted | S |
-| Supply current of vdda, peak | vdda ramping 0 to its level in 2 us, pd high | 3.8 | 4.1 | 4.9 | uA | extracted | S |
-| Output current, peak | vddd ramping 0 to its level in 10 us, pd high, code lines high | 0.028 | 0.032 | 0.036 | nA | extracted | S |
-| Output current in power-down | 20 to 25 us after pd | 0.12 | 0.13 | 0.15 | nA | extracted | S |
-| Output below 0.1 LSB after pd rises | code 255 | 0.143 | 0.148 | 0.169 | us | extracted | S |
-| Charge into out after pd rises | code 255, to 25 us | 0.157 | 0.161 | 0.184 | pC | extracted | S |
-| Peak of a unit mid node, relative to vdda | from power-down through a wake and power-down | -0.19 | +0.005 | +0.005 | mV | extracted | S |
-| Bias line capacitance, larger of vbp and vbc | kick on and off | 23.9 | 24.7 | 25.5 | pF | extracted | S |
-| Model INL against transistor INL | tt, 3 mismatch samples, same deck and seed | 0.00043 | | 0.00045 | LSB | model and extracted | S |
+| Steering line, peak | en_a and kick 1 ns apart in either order, at a wake and at pd during the kick | 1.2 | 2.0 | 2.4 | mV | extracted | E |
+| Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 0 | of 4 | extracted | E |
+| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 109.1 | 109.1 | 133.1 | ns | extracted | E |
+| Supply current of vdda | code 255 | | 64.5 | | uA | extracted | E |
+| Supply current of vdda | power-down, 20 to 25 us after pd | 5.1 | 5.6 | 7.2 | nA | extracted | E |
+| Supply current of vdda | vddd at 0 V, pd high | 13.1 | 14.1 | 16.5 | nA | extracted | E |
+| Supply current of vdda | vddd switched off while awake, 20 us later | 5.3 | 5.8 | 7.1 | nA | extracted | E |
+| Supply current of vdda, peak | vdda ramping 0 to its level in 2 us, pd high | 6.0 | 6.2 | 7.1 | uA | extracted | E |
+| Output current, peak | vddd ramping 0 to its level in 10 us, pd high, code lines high | 0.096 | 0.106 | 0.119 | nA | extracted | E |
+| Output current in power-down | 20 to 25 us after pd | 0.20 | 0.22 | 0.24 | nA | extracted | E |
+| Output below 0.1 LSB after pd rises | code 255 | 0.047 | 0.049 | 0.067 | us | extracted | E |
+| Charge into out after pd rises | code 255, to 25 us | 0.192 | 0.217 | 0.251 | pC | extracted | E |
+| Peak of a unit mid node, relative to vdda | from power-down through a wake and power-down | -0.01 | +0.24 | +0.24 | mV | extracted | E |
+| Bias line capacitance, larger of vbp and vbc | kick on and off | 26.2 | 26.9 | 27.7 | pF | extracted | E |
+| Model INL against transistor INL | tt, 3 mismatch samples, same deck and seed | 0.00036 | | 0.00041 | LSB | model and extracted | E |
 | Array area | drawn, with the dummy and substrate rings | | 0.0297 | | mm2 | layout | L |
 
 In the half range (half_scale high) the LSB is 100 nA, and every figure in LSB is in that LSB. The linearity rows
@@ -126,31 +126,31 @@ hold over two fixed-seed mismatch samples at each corner:
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| LSB | endpoint fit, 8 mismatch samples | 98.89 | 99.30 to 99.64 | 99.81 | nA | extracted | S |
-| Full-scale current | code 255, nominal | 25.40 | 25.49 | 25.53 | uA | extracted | S |
-| Full-scale current | code 255, 8 mismatch samples | 25.22 | | 25.45 | uA | extracted | S |
-| DNL, absolute, worst code | 8 mismatch samples | 0.112 | 0.127 to 0.227 | 0.238 | LSB | extracted | S |
-| INL, absolute, worst code, endpoint fit | 8 mismatch samples | 0.151 | 0.171 to 0.233 | 0.245 | LSB | extracted | S |
+| LSB | endpoint fit, 8 mismatch samples | 99.54 | 99.91 to 100.81 | 100.93 | nA | extracted | E |
+| Full-scale current | code 255, nominal | 25.40 | 25.49 | 25.53 | uA | extracted | E |
+| Full-scale current | code 255, 8 mismatch samples | 25.38 | | 25.74 | uA | extracted | E |
+| DNL, absolute, worst code | 8 mismatch samples | 0.147 | 0.166 to 0.203 | 0.212 | LSB | extracted | E |
+| INL, absolute, worst code, endpoint fit | 8 mismatch samples | 0.158 | 0.179 to 0.261 | 0.273 | LSB | extracted | E |
 | DNL, absolute, worst code | 2000 seeds, unit sigma 1.86% from 8 transistor samples | | 0.195 mean | 0.406 | LSB | model | P |
 | INL, absolute, worst code | 2000 seeds, as above | | 0.261 mean | 0.585 | LSB | model | P |
-| Output resistance | code 255, out 0.2 to 1.0 V | 1219 (ss_hot) | 1334 | | MOhm | extracted | S |
-| Output current change | code 255, out 0.2 to 1.0 V | 0.0057 | 0.0060 | 0.0066 | LSB | extracted | S |
-| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 2.38 | 2.38 | 3.15 | us | extracted | S |
-| ready after pd falls | KICK_CYCLES_HALF 18, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 4.306 | 4.316 | 4.317 | us | extracted | S |
-| Output error when ready rises | code 255, after 50 us of power-down | -0.14 | +0.04 | +0.26 | LSB | extracted | S |
-| Output error 100 ns after the kick | code 255, after 50 us of power-down | -17.6 | -8.7 | -0.04 | LSB | extracted | S |
-| Wake time to +-1 LSB | code 255, after 15 us awake and 1 us of power-down, clock running | 2.37 | 2.37 | 3.21 | us | extracted | S |
-| Output error when ready rises | code 255, after 15 us awake and 1 us of power-down | -0.06 | +0.05 | +0.17 | LSB | extracted | S |
-| Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 0 | of 4 | extracted | S |
-| Supply current of vdda | code 255, operating point | 38.7 | 38.9 | 39.1 | uA | extracted | S |
-| Unit current | cells bench, nominal | 99.60 | 99.97 | 100.13 | nA | extracted | S |
-| Model one-hot currents against the transistors' | tt, 3 mismatch samples, worst line | 0.00020 | | 0.00027 | nA | model and extracted | S |
+| Output resistance | code 255, out 0.2 to 1.0 V | 1061 (ff_hot) | 1139 | | MOhm | extracted | E |
+| Output current change | code 255, out 0.2 to 1.0 V | 0.0066 | 0.0070 | 0.0075 | LSB | extracted | E |
+| Wake time to +-1 LSB | code 255, from pd falling, after 50 us of power-down | 2.53 | 2.53 | 3.22 | us | extracted | E |
+| ready after pd falls | KICK_CYCLES_HALF 18, SETTLE_CYCLES 24, pd falling 4 ns before a clock edge | 4.305 | 4.311 | 4.321 | us | extracted | E |
+| Output error when ready rises | code 255, after 50 us of power-down | -0.16 | +0.05 | +0.34 | LSB | extracted | E |
+| Output error 100 ns after the kick | code 255, after 50 us of power-down | -17.9 | -8.3 | +0.23 | LSB | extracted | E |
+| Wake time to +-1 LSB | code 255, after 15 us awake and 1 us of power-down, clock running | 2.54 | 2.54 | 3.20 | us | extracted | E |
+| Output error when ready rises | code 255, after 15 us awake and 1 us of power-down | -0.09 | +0.05 | +0.20 | LSB | extracted | E |
+| Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 1 | of 4 | extracted | E |
+| Supply current of vdda | code 255, operating point | 38.7 | 38.9 | 39.1 | uA | extracted | E |
+| Unit current | cells bench, nominal | 99.60 | 99.97 | 100.14 | nA | extracted | E |
+| Model one-hot currents against the transistors' | tt, 3 mismatch samples, worst line | 0.00014 | | 0.00018 | nA | model and extracted | E |
 
-The LSB, DNL and INL rows give, for Typ, the range over the ten samples at tt. The output resistance and the output
-current change are held at ss_cold by the specification, and ss_hot gives the lower resistance, so the table
-shows that. The mid node row gives the highest probed unit mid node against vdda. The bench starts powered down,
-where the mid nodes rest at vdda, so the row reads that rest level. A figure tens of mV above it would mean that
-the cascodes had cut while the sources still conducted.
+The LSB, DNL and INL rows give, for Typ, the range over the samples at tt, ten in the full range and two in the
+half range. The output resistance and the output current change are held at ss_cold by the specification, and
+ss_hot gives the lower resistance, so the table shows that. The mid node row gives the highest probed unit mid
+node against vdda. The bench starts powered down, where the mid nodes rest at vdda, so the row reads that rest
+level. A figure tens of mV above it would mean that the cascodes had cut while the sources still conducted.
 
 ## Wake sequence
 
@@ -170,27 +170,26 @@ after the first clock edge that follows pd falling, so with the defaults of 10 a
 3.6 us after pd falls. In the half range KICK_CYCLES_HALF (18) replaces KICK_CYCLES, and ready rises 4.3 to 4.4 us
 after pd falls. Every cell steers to dump through the kick, so the output stays at zero until the kick
 ends and then steps to the code. Between LED pulses the macro sits in power-down for milliseconds, often with
-the clock stopped, and from such a settled power-down the output is within 1 LSB of its final value 1.63 us (tt)
-to 2.43 us (ss_cold) after pd falls, and within -0.43 to +0.22 LSB when ready rises. The error 100 ns after the
-kick ends is -0.5 LSB (ss_cold) to +19.9 LSB (ss_hot). After 15 us awake and a power-down of 1 us, shorter than
-the vbc delay, the output is within 1 LSB after 1.72 to 2.16 us and within -0.22 to +0.14 LSB when ready rises.
-In the half range the output is within 1 LSB after 2.38 to 3.15 us and within -0.14 to +0.26 LSB when ready
-rises, and after the short power-down within 1 LSB after 2.37 to 3.21 us and within -0.06 to +0.17 LSB (run S,
+the clock stopped, and from such a settled power-down the output is within 1 LSB of its final value 1.54 us (tt)
+to 2.84 us (ss_cold) after pd falls, and within -0.55 to +0.19 LSB when ready rises. The error 100 ns after the
+kick ends is -1.0 LSB (ss_cold) to +19.9 LSB (ss_hot). After 15 us awake and a power-down of 1 us, shorter than
+the vbc delay, the output is within 1 LSB after 1.62 to 2.23 us and within -0.30 to +0.09 LSB when ready rises.
+In the half range the output is within 1 LSB after 2.53 to 3.22 us and within -0.16 to +0.34 LSB when ready
+rises, and after the short power-down within 1 LSB after 2.54 to 3.20 us and within -0.09 to +0.20 LSB (run E,
 wake bench, with pd falling 4 ns before a clock edge, which gives the earliest ready).
 
 Through the kick the cell lines charge to the dump clamp's level, which is about the level of out at the same
 current, so a wake into an LED node that another source already holds near 0.81 to 0.85 V (51 uA) pulls at most
-0.036 pC from it and dips it by 19 mV or less (run S, wake_led bench). The lines reach the level of the full 51 uA
+0.049 pC from it and dips it by 25 mV or less (run E, wake_led bench). The lines reach the level of the full 51 uA
 at every code, so a node held higher loses more: at 0.95 to 0.97 V (102 uA) the charge is 0.128 to 0.130 pC and
 the dip 50 to 71 mV at code 255 (run D). In the half range the lines reach the level of 25.5 uA, so a node held
 at the 51 uA level loses 0.084 to 0.099 pC (see What is not verified).
 
-![Wake at code 255 after 50 us of power-down, tt, extracted array](wake_tt.png)
+![Wake at code 255 after 50 us of power-down, tt, every block extracted](wake_tt.png)
 
-The plot comes from the wake bench of run S at tt, rerun with its waveforms written (`make plots`), and shows
+The plot comes from the wake bench of run E at tt, rerun with its waveforms written (`make plots`), and shows
 the first wake. The output steps up when the kick ends, about 1.1 us after pd falls, as the switches turn from
-dump to out. The spike there, about 1.3 mA at its peak in the plot (1.29 mA and 0.65 pC above the final current
-in the same plot of the run before the half range, commit 22c369a), is the cell lines' charge at the dump
+dump to out. The spike there, about 1.2 mA at its peak in the plot, is the cell lines' charge at the dump
 clamp's level flowing into an LED node that a driver which is off leaves near ground, and it brings that node
 toward its working level.
 
@@ -221,25 +220,25 @@ applied.
 When pd rises, en_a falls and the steering line steers every cell to dump at once, without a clock, and the
 register keeps its code. vbp is clamped to vdda at once, and vbc follows through a delay of 1.3 to 1.8 us
 (doc/notes/power_down_entry.rst), so the cascodes stay on until the unit sources are off and no unit's inner node
-is pumped above vdda. The output current falls under 0.1 LSB within 0.17 us at every corner. In power-down the
-iref diode keeps conducting the reference, which does not come from vdda, and vdda draws under 7 nA (run S,
+is pumped above vdda. The output current falls under 0.1 LSB within 0.07 us at every corner. In power-down the
+iref diode keeps conducting the reference, which does not come from vdda, and vdda draws under 7.2 nA (run E,
 powerdown bench).
 
 ## Supplies
 
 The analog core is biased only while en_a, a line from the logic on vddd, is high. A keeper on the vdda side holds
 en_a low whenever the logic does not drive it high, so with vddd at 0 V, or while vddd ramps with pd high, the core
-stays powered down: vdda draws 16.1 nA at most once settled and 28 nA at its peak while vddd ramps (run S, sequencing and powerup benches). Hold pd high until both vdda
-and vddd are in range. With vddd up first and pd low the logic reaches READY before vdda is up, and a vdda that
-comes up later gets no kick. After vdda comes up with pd held high, a wake meets the wake figures above
-(doc/notes/logic_supply_absent.rst).
+stays powered down: vdda draws 16.5 nA at most once settled and 57 nA at its peak while vddd ramps (run E,
+sequencing and powerup benches). Hold pd high until both vdda and vddd are in range. With vddd up first and pd low
+the logic reaches READY before vdda is up, and a vdda that comes up later gets no kick. After vdda comes up with pd
+held high, a wake meets the wake figures above (doc/notes/logic_supply_absent.rst).
 
 ## Transfer curve
 
-![Transfer curve, DNL and INL at tt, mismatch sample 6, extracted array](linearity_tt.png)
+![Transfer curve, DNL and INL at tt, mismatch sample 8, every block extracted](linearity_tt.png)
 
-The plot shows mismatch sample 6 at tt, the sample with the largest INL at tt in run S (linearity bench,
-`make plots`).
+The plot shows mismatch sample 8 at tt, the sample with the largest INL at tt in run E, 0.294 LSB (linearity
+bench, `make plots`).
 
 ## Model
 
@@ -264,23 +263,23 @@ The model bench (`benches/model.py`) takes every parameter in one transistor dec
 with its line alone on and out forced to vref (0.8 V), izero with every line off, the spare's current through a
 sense source in a copy of mendac_core, and gout from code 255 with out forced to 0.2 and 1.0 V. The same deck
 then sweeps every code into the LED load, and the model is swept into the same load with those parameters. At
-tt the two INL curves agree within 0.00044 LSB over three samples (row model_agree, 0.15 LSB allowed). The deck
+tt the two INL curves agree within 0.00041 LSB over three samples (row model_agree, 0.15 LSB allowed). The deck
 takes the half range's cell currents, spare and output conductance again with half_a high, and the model's one-hot
 currents in the half range are compared with them (row model_agree_half). The half range has no 256-code
 transistor sweep in the model bench, because its linearity is judged by the linearity bench with half_a high.
 
-The cells bench takes the same parameters at every corner on the nominal netlist (run S):
+The cells bench takes the same parameters at every corner on the nominal netlist (run E):
 
 | Corner | Unit current (nA) | gout (nS) | izero at out = 0.8 V (nA) | Worst cell weight error (LSB) | Half range: unit current (nA) | Half range: gout (nS) |
 |---|---|---|---|---|---|---|
-| tt | 199.89 | 3.46 | 0.019 | 0.00001 | 99.97 | 0.75 |
-| ss_cold | 199.14 | 3.57 | 0.017 | 0.00001 | 99.60 | 0.70 |
-| ss_hot | 200.02 | 4.11 | 0.019 | 0.00001 | 100.05 | 0.82 |
-| ff_hot | 200.45 | 3.39 | 0.022 | 0.00001 | 100.13 | 0.80 |
+| tt | 199.89 | 3.67 | 0.065 | 0.00001 | 99.97 | 0.88 |
+| ss_cold | 199.14 | 3.79 | 0.059 | 0.00001 | 99.60 | 0.82 |
+| ss_hot | 200.02 | 4.30 | 0.060 | 0.00001 | 100.05 | 0.94 |
+| ff_hot | 200.45 | 3.57 | 0.072 | 0.00001 | 100.14 | 0.94 |
 
-The half range's worst cell weight error is 0.00002 LSB of its own LSB at every corner. Over the three mismatch
-samples of the model bench the unit sigma is 1.23 to 1.65% in the full range and 1.64 to 2.19% in the half
-range, and the worst cell is 0.10 to 0.17 LSB and 0.14 to 0.23 LSB from its weight.
+The half range's worst cell weight error is 0.00001 to 0.00002 LSB of its own LSB over the four corners. Over
+the three mismatch samples of the model bench the unit sigma is 1.05 to 1.86% in the full range and 1.40 to
+2.46% in the half range, and the worst cell is 0.07 to 0.12 LSB and 0.10 to 0.17 LSB from its weight.
 
 ## DNL and INL spread
 
@@ -305,10 +304,10 @@ range's own LSB.
 mendac_ctrl is synthesisable SystemVerilog. Its testbench in Icarus compares every output with a reference model
 of the sequence table over directed cases and 5000 random cycles with the range written at random, both kick
 counts and the held range change among them (71258 checks, no failure), and its reset test finds no unknown
-output after reset and no held load that survives it (run S, logic bench). The stock OpenROAD flow on sky130hd
+output after reset and no held load that survives it (run E, logic bench). The stock OpenROAD flow on sky130hd
 places and routes it at 10 MHz in 85.6 by 85.6 um with no routing or antenna violation, and with 66.3 ns of setup
 slack and 0.116 ns of hold slack at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a
-5% derate (run S, flow bench).
+5% derate (run E, flow bench).
 
 ## Layout
 
@@ -348,7 +347,8 @@ section describes each drawing and its matching.
   powerdown and wake_led benches ran only at the crossed corners and by hand at the four corners. The cell lines
   charge to the dump clamp's level at 25.5 uA there, so a wake into an LED node held at the 51 uA level (0.81 to
   0.85 V) pulls 0.084 to 0.099 pC and dips it by 31 to 50 mV at the four corners (wake_led bench with half_a
-  high, `signoff sim` by hand on the netlist of run S), and up to 0.104 pC at the crossed corners.
+  high, `signoff sim` by hand on 2026-12-21 on the netlist before the blocks were drawn), and up to 0.104 pC at
+  the crossed corners.
 - The half range's linearity rests on two mismatch samples a corner and on the model's spread over 2000 seeds
   at the unit sigma of eight transistor samples.
 - Apart from that point, the operating point converges by plain Newton at the four corners. Before the bias
