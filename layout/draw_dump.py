@@ -9,7 +9,8 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import (  # noqa: E402
-    DIFF, LI1, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, NPC, NSDM, POLY, PSDM, TAP, VIA1, box, snap, square)
+    DIFF, LI1, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, NPC, NSDM, POLY, PSDM, TAP, VIA1, box, snap, spread,
+    square)
 
 # Diode nfet: two fingers of 5 um, L 2 um, sources outside and the shared drain in the middle
 FINGER = 5.0
@@ -24,13 +25,6 @@ CONTACT_PITCH = 0.50
 # Gate strap above the diffusion: poly, its licons, and the npc over them
 STRAP_GAP = 0.13
 STRAP_HEIGHT = 0.40
-
-
-def spread(low, high, size, pitch):
-    """Centres of as many cuts of one size as fit between low and high at the pitch, centred."""
-    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
-    start = (low + high) / 2 - pitch * (count - 1) / 2
-    return [start + pitch * k for k in range(count)]
 
 
 def substrate_ring(cell, x0, y0, x1, y1):

@@ -10,7 +10,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import (  # noqa: E402
     DIFF, LI1, LICON, LVTN, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1,
-    box, snap, square)
+    box, snap, spread, square)
 
 # Every cell is the same size, so that the five abut in one row
 WIDTH = 6.44
@@ -56,13 +56,6 @@ C1, C2, C3, C4, C5 = 0.85, 1.49, 2.85, 4.17, 5.49
 
 def label(cell, name, layer, x, y):
     cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
-
-
-def spread(low, high, size, pitch):
-    """Centres of as many cuts of one size as fit between low and high at the pitch, centred."""
-    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
-    start = (low + high) / 2 - pitch * (count - 1) / 2
-    return [start + pitch * k for k in range(count)]
 
 
 def contact_column(cell, x, y0, y1, mcon=False):

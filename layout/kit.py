@@ -26,3 +26,10 @@ def box(cell, layer, x0, y0, x1, y1):
 
 def square(cell, layer, x, y, size):
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def spread(low, high, size, pitch):
+    """Centres of as many cuts of one size as fit between low and high at the pitch, centred."""
+    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
+    start = (low + high) / 2 - pitch * (count - 1) / 2
+    return [start + pitch * k for k in range(count)]
