@@ -254,7 +254,7 @@ reviewer who had no part in it. Rows R19 to R27 keep both.
      - medium
      - The stack's netlist is 40 instances of mendac_bias_punit with their own inner nodes, in a ring of 30
        dummies that are the same chain, as the array's ring is.
-     - LVS of signoff/bias.toml (243 devices and 9 ports match); full_scale and full_scale_mismatch in
+     - LVS of signoff/bias.toml (248 devices and 9 ports match); full_scale and full_scale_mismatch in
        signoff/mendac.toml with the bias block extracted.
    * - R26
      - Supply rejection (0.16 LSB over the supply range) and noise (1.7 to 2.2 nA rms from 0.1 to 10 Hz at tt)
