@@ -7,6 +7,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bias_mirror import SHARED  # noqa: E402
 from kit import (  # noqa: E402
     CAPM, DIFF, LI1, LICON, MCON, MET1, MET2, MET2_LABEL, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2,
     VIA3, box, snap)
@@ -46,9 +47,8 @@ KICK_DIODE = dict(width=0.89, length=8.0, fingers=10, strips=22, pitch=2.2)
 KICK_DIODE_X = 3.0
 KICK_TAP = 1.6
 
-# Pins on the bottom edge shared with the mirror half, um
-SHARED_PINS = {"vssa": 5, "vdda": 8, "en_i": 14, "pd_i": 17, "vbcg": 20, "vbcgb": 23, "halfg": 26,
-               "half_i": 29, "nkp": 32, "ndm": 35, "vbp": 38, "vbc": 41}
+# Pins on the bottom edge shared with the mirror half, at the mirror's x (um); no device here touches iref
+SHARED_PINS = {net: x for net, x in SHARED.items() if net != "iref"}
 TOP_PINS = ("en_a", "kick", "half_a", "steer")
 STUB_WIDTH = 0.30
 KEEP_OUT = (3.0, 43.0, 1.0)

@@ -9,13 +9,12 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bias_control import control_cell  # noqa: E402
-from bias_mirror import mirror_cell  # noqa: E402
+from bias_mirror import SHARED, mirror_cell  # noqa: E402
 from kit import MET2, MET2_LABEL, box  # noqa: E402
 
 
-# Nets that cross from the mirror's top edge to the control's bottom edge, at these x (um) in both cells
-CROSSING = {"vssa": 5, "vdda": 8, "iref": 11, "en_i": 14, "pd_i": 17, "vbcg": 20, "vbcgb": 23, "halfg": 26,
-            "half_i": 29, "nkp": 32, "ndm": 35, "vbp": 38, "vbc": 41}
+# Nets that cross from the mirror's top edge to the control's bottom edge, at the mirror's x (um) in both cells
+CROSSING = SHARED
 SUPPLIES = ("vssa", "vdda")
 GAP = 3.0
 

@@ -371,9 +371,10 @@ signoff/dump.toml, and SIGNOFF OPEN for signoff/mendac.toml (41 of 42 rows, op_p
 of 7 faults), with its figures equal to those of run E in every row. This is over the 30 minutes that CI aims
 at: the CI runs before the blocks were drawn took 25 to 28 minutes and 154 to 169 CPU-minutes (commits 322fac7,
 59786f7 and 9b17998), and the longer transient benches above now set the time. After ca178b8 the docs and one comment of
-spice/mendac_bias.spice changed, and the contact-cut helper of the switch and dump scripts moved into
-layout/kit.py. It draws the same shapes (a flattened XOR of the six GDS files against the previous build is
-empty), and signoff/switch.toml and signoff/dump.toml gave SIGNOFF PASS again.
+spice/mendac_bias.spice changed, the contact-cut helper of the switch and dump scripts moved into
+layout/kit.py, and the table of the bias block's crossing pins is kept once, in layout/bias_mirror.py. The
+scripts draw the same shapes (a flattened XOR of the seven GDS files against the previous build is empty), and
+signoff/switch.toml, signoff/dump.toml and signoff/bias.toml gave SIGNOFF PASS again.
 
 ## Design notes
 
