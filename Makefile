@@ -67,17 +67,17 @@ layout: $(ARRAY_GDS) $(BIAS_GDS) $(SWITCH_GDS) $(DUMP_GDS)
 	$(PYTHON) layout/check_placement.py $(ARRAY_GDS)
 	$(PYTHON) layout/check_bias_row.py $(BIAS_GDS)
 
-$(ARRAY_GDS): layout/draw_array.py layout/make_array.py layout/mendac_array.placement
+$(ARRAY_GDS): layout/draw_array.py layout/make_array.py layout/mendac_array.placement layout/kit.py
 	$(PYTHON) layout/draw_array.py --out $@
 
-$(BIAS_GDS): layout/draw_bias.py layout/bias_mirror.py layout/bias_control.py layout/draw_array.py
+$(BIAS_GDS): layout/draw_bias.py layout/bias_mirror.py layout/bias_control.py layout/draw_array.py layout/kit.py
 	$(PYTHON) layout/draw_bias.py --out $@
 
 # One run of the script writes all five switch cells
-$(SWITCH_GDS) &: layout/draw_switch.py
+$(SWITCH_GDS) &: layout/draw_switch.py layout/kit.py
 	$(PYTHON) layout/draw_switch.py
 
-$(DUMP_GDS): layout/draw_dump.py
+$(DUMP_GDS): layout/draw_dump.py layout/kit.py
 	$(PYTHON) layout/draw_dump.py
 
 # Regenerate the committed netlist and deck that scripts write
