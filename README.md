@@ -373,7 +373,7 @@ at: the CI runs before the blocks were drawn took 25 to 28 minutes and 154 to 16
 59786f7 and 9b17998), and the longer transient benches above now set the time. After ca178b8 the docs and one comment of
 spice/mendac_bias.spice changed, the contact-cut helper of the switch and dump scripts moved into
 layout/kit.py, and the table of the bias block's crossing pins is kept once, in layout/bias_mirror.py. The
-scripts draw the same shapes (a flattened XOR of the seven GDS files against the previous build is empty), and
+scripts draw the same shapes (a flattened XOR of all eight GDS files against the previous build is empty), and
 signoff/switch.toml, signoff/dump.toml and signoff/bias.toml gave SIGNOFF PASS again.
 
 ## Design notes
