@@ -265,8 +265,10 @@ reviewer who had no part in it. Rows R19 to R27 keep both.
    * - R27
      - vddd up before vdda with pd low: the logic reaches READY before vdda is up, and vdda gets no kick.
      - low
-     - A rule for the user: hold pd high until both supplies are in range.
-     - The datasheet states the rule; the sequencing bench ramps vdda with pd high and then wakes.
+     - A rule for the user: hold pd high until both supplies are in range, and for at least 13 us after
+       that before the first wake, because a wake 0.25 us after a 1 us ramp misses 5 us
+       (``doc/notes/wake_after_power_up.rst``).
+     - The datasheet states the rule; the sequencing bench ramps vdda with pd high and wakes 13 us later.
 
 The fail-safe control and the settled wake changed the interface between the logic and the core, so the changed
 plan was reviewed before the design work by one reviewer who had no part in it. The reviewer worked the cases by

@@ -68,8 +68,13 @@ KICK_CYCLES_HALF (18) takes the place of KICK_CYCLES, and ready rises 4.3 to 4.4
 at zero through the kick and steps to the code when the kick ends. A load updates the 19 lines at the next clock edge in every state, so a code written in power-down is the
 one that wakes. The range line half_a changes only at a clock edge in OFF. While awake, a load that keeps the
 range applies at once, and a load that changes it is held whole, code and range together, until the next wake,
-so the output never shows a code in the wrong range. Hold pd high until both vdda and vddd are in range: with vddd up first and pd low, the logic
-reaches READY before vdda is up, and that vdda gets no kick.
+so the output never shows a code in the wrong range.
+
+Hold pd high until both vdda and vddd are in range, because with vddd up first and pd low the logic reaches READY
+before vdda is up, and that vdda gets no kick. Before the first wake, hold pd high for at least 13 us after both
+supplies are in range, as the sequencing bench does. A wake released sooner after a fast supply ramp can miss the
+wake figures: released 0.25 us after a 1 us ramp, it fails the 5 us wake time (run H of the datasheet, Supplies).
+The 1 uA node charges from the reference alone, so keep the reference on through the power-down before a wake.
 
 When pd rises, en_a falls and the steering line steers every cell to dump at once, so the output stops within a
 few hundred nanoseconds while the register keeps its code. vbp is clamped to vdda at once, and vbc follows through a delay of 1.3 to
@@ -114,7 +119,7 @@ that corner.
 | steer_on (own row) | at least 1.5 V | 1.80 V | 1.71 V (ss_cold, ss_hot) | skew_wake |
 | op_plain_newton (own row) | 0 points | 0 | 0 at every corner | op |
 | supply | 130 uA at tt | 64.5 uA | (tt only) | supply |
-| settle_stretch (stretch) | 200 ns | 109 ns | 133 ns (ss_hot) | settle |
+| settle_stretch (stretch), to the mean output 1.2 to 1.5 us after the step, which the output still approaches slowly | 200 ns | 109 ns | 133 ns (ss_hot) | settle |
 | bias_load (own row) | 30 pF | 26.9 pF | 27.7 pF (ss_cold) | biasload |
 | model_agree | 0.15 LSB at tt | 0.00036 to 0.00041 LSB over 3 samples | (tt only) | model |
 | cell_weight (own row) | 0.5 LSB | 0.00001 LSB | 0.00001 LSB | cells |

@@ -82,6 +82,9 @@ equations. The runs are:
   doc/notes/operating_point.rst and doc/notes/steering_line.rst, before the half range and before the bias block
   was drawn.
 - L: `make layout` on the work tree of commit 7248d9f (the scripts in layout/).
+- H: `signoff sim signoff/mendac.toml` in a copy of the work tree of commit c5827af, 2026-12-21: the sequencing
+  bench at the four corners, and probe decks copied from it in which vdda and vddd ramp from 0 V in 1 us with pd
+  high, with every leaf block extracted, recorded in doc/notes/wake_after_power_up.rst.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +109,7 @@ equations. The runs are:
 | Charge pulled from the LED node | code 255, node held at 0.95 to 0.97 V by a second 102 uA source, ss_cold and ff_hot | 0.128 | | 0.130 | pC | extracted | D |
 | Steering line, peak | en_a and kick 1 ns apart in either order, at a wake and at pd during the kick | 1.2 | 2.0 | 2.4 | mV | extracted | E |
 | Operating points needing gmin or source stepping or a transient op | codes 0 and 255, awake and in power-down, from scratch | 0 | 0 | 0 | of 4 | extracted | E |
-| Full-scale step settling to +-0.5 LSB | code 0 to 255 | 109.1 | 109.1 | 133.1 | ns | extracted | E |
+| Full-scale step settling to +-0.5 LSB | code 0 to 255, to the mean output 1.2 to 1.5 us after the step, which the output still approaches slowly | 109.1 | 109.1 | 133.1 | ns | extracted | E |
 | Supply current of vdda | code 255 | | 64.5 | | uA | extracted | E |
 | Supply current of vdda | power-down, 20 to 25 us after pd | 5.1 | 5.6 | 7.2 | nA | extracted | E |
 | Supply current of vdda | vddd at 0 V, pd high | 13.1 | 14.1 | 16.5 | nA | extracted | E |
@@ -230,8 +233,20 @@ The analog core is biased only while en_a, a line from the logic on vddd, is hig
 en_a low whenever the logic does not drive it high, so with vddd at 0 V, or while vddd ramps with pd high, the core
 stays powered down: vdda draws 16.5 nA at most once settled and 57 nA at its peak while vddd ramps (run E,
 sequencing and powerup benches). Hold pd high until both vdda and vddd are in range. With vddd up first and pd low
-the logic reaches READY before vdda is up, and a vdda that comes up later gets no kick. After vdda comes up with pd
-held high, a wake meets the wake figures above (doc/notes/logic_supply_absent.rst).
+the logic reaches READY before vdda is up, and a vdda that comes up later gets no kick
+(doc/notes/logic_supply_absent.rst).
+
+Before the first wake, hold pd high for at least 13 us after vdda and vddd are in range, as the sequencing bench
+does. Its wake then comes within 1 LSB in 1.55 to 2.84 us, and ready rises with the output -0.56 to +0.19 LSB
+off (run H). A wake released sooner after a fast supply ramp can miss the wake figures, because the ramp couples
+into the 1 uA node, which relaxes with a time constant of about 1 us. Released 0.25 us after a 1 us ramp of both
+supplies, the output comes within 1 LSB 5.01 to 5.77 us after pd falls, which fails the 5 us wake time, and
+ready rises with it 3.9 to 6.2 LSB high. Released 1.15 us after the ramp, it comes within 1 LSB in 4.27 us at
+tt, but ready rises with it 1.9 LSB high (run H, doc/notes/wake_after_power_up.rst).
+
+The 1 uA node charges from the reference alone, so keep the reference on through the power-down before a wake.
+A wake soon after the reference is turned on fails the wake time. With a reference that rises with vdda over the
+same 1 us ramp and pd released 1.15 us after it, the output at tt is still at zero when ready rises (run H).
 
 ## Transfer curve
 
@@ -361,6 +376,8 @@ section describes each drawing and its matching.
   higher (run D above).
 - The skew bench drives en_a and kick 1 ns apart. The skew of the drawn logic's flops is not extracted. The
   wake after a power-down that ends within a few hundred ns of the vbc delay's edge was not swept.
+- The hold time before the first wake is the sequencing bench's 13 us. The shortest hold that meets the wake
+  figures after a supply ramp was not searched, and the probes of a fast ramp ran only at the cases in run H.
 - The sequencing bench models the logic's supply only in the buffers that drive the core: the d_cosim logic keeps
   its state while vddd is at 0 V. The power-up bench covers the enable's and the kick's flops at transistor
   level.
