@@ -33,12 +33,12 @@ Cause
 -----
 While pd is high, pd_i and vbcgb rise with vdda, and the charge-cancelling dummies xdmx, xdmy and xdmc, whose
 gates sit on the 1 uA node, couple that rise into iref. iref peaks 92.5 to 108.5 mV above its rest during the
-ramp and relaxes with the node's own time constant of about 1 us (21.7 mV at 0.25 us and 8.8 mV at 1.15 us
-at tt). A wake in that time starts the legs and the kick from a high iref, and the
-error when ready rises grows with that offset. On the schematic (`signoff sim --schematic`) at tt the 0.25 us case gives 5.12 us and
-+4.17 LSB with iref 95.7 mV high at its peak. With the three dummies removed from a copy of the schematic, iref
-stays within 0.02 mV of its rest through the ramp, but the same wake takes 4.96 us and ready rises 5.61 LSB
-high, because the dummies cancel the legs' channel charge at every wake.
+ramp and relaxes with the node's own time constant of about 1 us, as the two release times at tt show. A wake in
+that time starts the legs and the kick from a high iref, and the error when ready rises grows with that offset.
+On the schematic (`signoff sim --schematic`) at tt the 0.25 us case gives 5.12 us and +4.17 LSB, with iref
+95.7 mV above its rest at its peak. With the three dummies removed from a copy of the schematic, iref stays
+within 0.02 mV of its rest through the ramp, but the same wake takes 4.96 us and ready rises 5.61 LSB high,
+because the dummies cancel the legs' channel charge at every wake.
 
 Fix
 ---
